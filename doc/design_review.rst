@@ -1,0 +1,97 @@
+Toltap design review
+====================
+
+The plan was worked through by hand before any circuit was drawn, and every fault that could
+be shown with a concrete case is listed below with its fix and the test or run that covers it.
+A later reading of the plan and the specification added the power case at the end. Where a
+fix is not possible by sizing, the table says so, and the row it affects stays on the pending
+list in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Near threshold the whole chain is in weak inversion and every device's current follows
+       the same exponential of the gate, so tap3 sits on a floor of a few n·UT and the lower
+       crossing of level 24 (112.5 mV) lands on it. The two-point intercept then falls well
+       below the least-squares one.
+     - high
+     - None by sizing, because the floor follows from η and n·UT. The window is anchored at
+       the unit device's threshold, and the iterated intercept is printed for information.
+       The nonlinearity and VT-error rows stay pending with their figures and attempts.
+     - linearity bench at three corners (floor_mv, residual_low_mv, two_point_error_mv),
+       conversion bench at every corner
+   * - 2
+     - η trimmed at 27 C drifts outside 0.70 to 0.75 at the temperature extremes.
+     - high
+     - η is sized from simulation. The sweep shows a drift of 0.006 to 0.02, not the 0.08 of
+       the hand model, but η at ff and 125 C is low (0.684).
+     - linearity bench eta_top at three corners
+   * - 3
+     - Regular nfet_01v8 and pfet_01v8 switches are both off near mid-rail at ss, −40 C and
+       1.71 V, so an eight-level tree holds codes 177 to 233 and settles far too slowly.
+     - high
+     - Four 4:1 levels of low-threshold transmission gates, with a 60 kΩ path limit at ss and
+       a leakage limit at ff and 125 C.
+     - dac_path bench (project row at ss_n40C_1v71), settling bench with steps ending at
+       codes 186 and 191/192
+   * - 4
+     - A settling bench that releases the tap with the DAC step lets the tap charge toward a
+       gate still at its old value, and reads its final value from a late transient.
+     - high
+     - The bench follows the logic's sequence (step at 0, release at 50 ns, read at 250 ns),
+       and finals come from the operating point at each final code, all cases in one
+       transient.
+     - settling bench at three corners, sequencer testbench checks of the 50 ns release and
+       the 250 ns strobe
+   * - 5
+     - The VT-error budget closed only at the stretch nonlinearity and left out string
+       mismatch and the reference drop.
+     - medium
+     - Fixed terms add and random terms combine by root-sum-square. Tap held to 0.3 mV at the
+       strobe and comparator offset to 4 mV at 3σ. Curvature is taken from the linearity
+       bench.
+     - linearity two_point_error_mv, conversion vt_error_mv at every corner and sample
+   * - 6
+     - res_high_po bars narrower than 2.85 um cannot make 250 to 500 Ω segments with usable
+       matching.
+     - medium
+     - Segments of res_high_po_2p85. The simulated spread is 1.1 to 1.4% per segment, above
+       the 1% of the budget, because of the head resistance.
+     - dac_path inl_lsb under mismatch samples
+   * - 7
+     - A StrongARM with NMOS loads and an NMOS latch pair has no overdrive at ss and −40 C
+       and cannot decide within 50 ns.
+     - high
+     - PMOS-input StrongARM with 0.29 V of overdrive at ss, −40 C and 1.71 V.
+     - comparator bench (project row, 20 ns at ±0.5 mV) at three corners
+   * - 8
+     - The CPU budget counted only the mismatch runs, and an eight-level tree costs 3 to 6
+       minutes a conversion.
+     - high
+     - Four-level tree, one transient for all settling cases, reference line in the same run
+       as the conversion, faults on short benches, one conversion timed.
+     - per-run CPU times in the README
+   * - 9
+     - L = 2 um sits on a model bin edge where the temperature coefficient jumps.
+     - medium
+     - Every L and W inside one bin. The sizing script refuses an edge.
+     - tests of tools/size_attenuator.py
+   * - 10
+     - Odd unit counts cannot be split into two mirrored well halves.
+     - medium
+     - Even counts from the start (4, 6, 10 and 48).
+     - tests of tools/size_attenuator.py, and LVS of the drawn attenuator once it exists
+   * - 11
+     - The power row judged only the transistors, while the logic runs in d_cosim and draws no
+       supply current. Analog blocks at 190 uW and logic at 30 uW would pass at 220 uW.
+     - medium
+     - The conversion bench adds the logic's 30 uW allowance to power_uw until the flow
+       reports the routed logic's power, which will then replace it.
+     - conversion power_uw and its test

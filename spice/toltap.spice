@@ -1,0 +1,59 @@
+* Toltap top level
+
+* The code, reset, strobe and select lines arrive from the logic and leave through kit output
+* cells. Wire loads are estimates from the floorplan, and the attenuator's p-well junctions sit
+* here so that the leaf cells match their layouts alone.
+
+.subckt toltap vdd vss vref code0 code1 code2 code3 code4 code5 code6 code7 tap_rst_in strobe_in sel72_in cmp gate tap3
+
+* output cells from the logic
+Xcell_b0 code0 vss vss vdd vdd b0 sky130_fd_sc_hd__buf_2
+Xcell_b1 code1 vss vss vdd vdd b1 sky130_fd_sc_hd__buf_2
+Xcell_b2 code2 vss vss vdd vdd b2 sky130_fd_sc_hd__buf_2
+Xcell_b3 code3 vss vss vdd vdd b3 sky130_fd_sc_hd__buf_2
+Xcell_b4 code4 vss vss vdd vdd b4 sky130_fd_sc_hd__buf_2
+Xcell_b5 code5 vss vss vdd vdd b5 sky130_fd_sc_hd__buf_2
+Xcell_b6 code6 vss vss vdd vdd b6 sky130_fd_sc_hd__buf_2
+Xcell_b7 code7 vss vss vdd vdd b7 sky130_fd_sc_hd__buf_2
+Xcell_rst tap_rst_in vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
+Xcell_strobe strobe_in vss vss vdd vdd strobe sky130_fd_sc_hd__buf_4
+Xcell_sel sel72_in vss vss vdd vdd sel72 sky130_fd_sc_hd__buf_2
+
+* analog blocks
+Xdac vdd vss vref b0 b1 b2 b3 b4 b5 b6 b7 gate lvl24 lvl72 toltap_dac
+Xmux vdd vss lvl24 lvl72 sel72 level toltap_mux
+Xatten vdd vss gate tap1 tap2 tap3 rst toltap_atten
+Xcomparator vdd vss tap3 level strobe out toltap_comparator
+
+* logic input cell for the decision
+Xcell_cmp out vss vss vdd vdd cmp sky130_fd_sc_hd__buf_1
+
+* attenuator p-wells to deep n-well, deep n-well to substrate
+Xwell_m4 tap3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=336 perim=283
+Xwell_m3 tap2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=75 perim=71
+Xwell_m2 tap1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=48 perim=48
+Xwell_m1 vss vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=34 perim=37
+Xwell_deep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=760 perim=130
+
+* estimated wire loads
+Cwire_gate gate vss 30f
+Cwire_tap3 tap3 vss 8f
+Cwire_tap2 tap2 vss 4f
+Cwire_tap1 tap1 vss 4f
+Cwire_level level vss 10f
+Cwire_lvl24 lvl24 vss 25f
+Cwire_lvl72 lvl72 vss 25f
+Cwire_strobe strobe vss 10f
+Cwire_rst rst vss 8f
+Cwire_sel sel72 vss 8f
+Cwire_out out vss 5f
+Cwire_b0 b0 vss 20f
+Cwire_b1 b1 vss 20f
+Cwire_b2 b2 vss 20f
+Cwire_b3 b3 vss 20f
+Cwire_b4 b4 vss 20f
+Cwire_b5 b5 vss 20f
+Cwire_b6 b6 vss 20f
+Cwire_b7 b7 vss 20f
+
+.ends toltap

@@ -1,0 +1,125 @@
+import numpy as np
+import pytest
+
+from tools import conversion
+from tools.fitting import FitError
+from tools.wrdata import TableError, read_wrdata
+
+VT_LINE = 0.55
+ETA = 0.7
+
+
+def unit_current(gate, vt=0.5):
+    smooth = 0.02 * np.log1p(np.exp((gate - vt) / 0.02))
+    return 2e-4 * (smooth - 0.025) * 0.05 + 1e-12
+
+
+def make_wave(path, reset_level=0.0):
+    time = np.arange(0, 5.6e-6 + 41 * 200e-9, 1e-9)
+    unit_gate = np.interp(time, [0, 5e-6], [0.1, 1.1])
+    stair = np.clip(np.floor((time - 5.6e-6) / 200e-9), 0, None)
+    gate = np.where(time >= 5.6e-6, 0.4 + 0.02 * stair, 0.0)
+    tap = ETA * np.maximum(gate - VT_LINE, 0)
+    reset = np.full_like(time, reset_level)
+    rows = np.column_stack([time, gate, tap, reset, unit_gate, -unit_current(unit_gate)])
+    lines = [" time v(gate) v(tap3) v(xtop.rst) v(unit_gate) i(vunit)"]
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def make_values(c1=150, c2=215, vt_code=236, **changes):
+    values = {"t_release": 220e-9, "t_done": 5.353e-6, "period": 100e-9, "t_force": 5.6e-6,
+              "stair_time": 200e-9, "stair_start": 0.4, "stair_step": 0.02, "stair_count": 41,
+              "vdd_current": -50e-6, "vref_current": -12.5e-6}
+    for prefix, number, width in (("vt", vt_code, 10), ("ca", c1, 8), ("cb", c2, 8)):
+        for bit in range(width):
+            values[f"{prefix}{bit}"] = float((number >> bit) & 1)
+    values.update(changes)
+    return values
+
+
+def test_known_conversion(tmp_path):
+    print("line intercept 0.55 V, vt_code 236 reads 0.553125 V")
+    wave = read_wrdata(make_wave(tmp_path / "wave.txt"))
+    result = conversion.figures(make_values(), wave, 1.8, 1.2)
+    assert result["vt_error_mv"] == pytest.approx(3.125, abs=0.01)
+    assert result["vt_line_v"] == pytest.approx(VT_LINE, abs=1e-5)
+    assert result["eta_line"] == pytest.approx(ETA, abs=1e-6)
+    assert result["cycles"] == pytest.approx(51.33, abs=0.01)
+    assert result["power_uw"] == pytest.approx(90 + 15 + 30, abs=1e-6)
+    assert result["analog_power_uw"] == pytest.approx(105, abs=1e-6)
+    assert (result["vt_code"], result["c1"], result["c2"]) == (236, 150, 215)
+    assert result["vt_device_v"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_error_below_line(tmp_path):
+    print("vt_code 232 reads below the line")
+    wave = read_wrdata(make_wave(tmp_path / "wave.txt"))
+    result = conversion.figures(make_values(c1=150, c2=219, vt_code=232), wave, 1.8, 1.2)
+    assert result["vt_error_mv"] == pytest.approx(232 * 1.2 / 512 * 1e3 - 550, abs=0.01)
+    assert result["vt_error_mv"] < 0
+
+
+def test_clamped_result_accepted(tmp_path):
+    print("a clamped result of 0 is consistent")
+    wave = read_wrdata(make_wave(tmp_path / "wave.txt"))
+    result = conversion.figures(make_values(c1=10, c2=200, vt_code=0), wave, 1.8, 1.2)
+    assert result["vt_code"] == 0
+
+
+@pytest.mark.parametrize("changes", [
+    {"vt_code": 235},
+    {"ca3": 0.5},
+    {"vdd_current": 50e-6, "vref_current": 0.0},
+    {"stair_count": 40.5},
+])
+def test_inconsistent_values_fail(tmp_path, changes):
+    print(f"inconsistent values {changes} must fail")
+    wave = read_wrdata(make_wave(tmp_path / "wave.txt"))
+    vt_code = changes.pop("vt_code", 236)
+    with pytest.raises((TableError, FitError)):
+        conversion.figures(make_values(vt_code=vt_code, **changes), wave, 1.8, 1.2)
+
+
+def test_reset_during_reference_fails(tmp_path):
+    print("a tap held in reset during the reference sweep must fail")
+    wave = read_wrdata(make_wave(tmp_path / "wave.txt", reset_level=1.8))
+    with pytest.raises(TableError):
+        conversion.figures(make_values(), wave, 1.8, 1.2)
+
+
+def test_main_reads_run_folder(tmp_path, monkeypatch, capsys):
+    print("the post script reads its run folder and prints figures")
+    make_wave(tmp_path / "conversion_wave.txt")
+    values = make_values()
+    (tmp_path / "conversion_result.txt").write_text(
+        "".join(f"{name} = {value}\n" for name, value in values.items()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert conversion.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["vt_error_mv"]) == pytest.approx(3.125, abs=0.01)
+
+
+@pytest.mark.parametrize("text", ["", "t_done = \n", "t_done 5e-6\n"])
+def test_missing_or_garbled_result_fails(tmp_path, monkeypatch, text):
+    print("a missing or garbled result file must fail")
+    make_wave(tmp_path / "conversion_wave.txt")
+    (tmp_path / "conversion_result.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert conversion.main() == 1
+
+
+def test_missing_wave_fails(tmp_path, monkeypatch):
+    print("a missing waveform must fail")
+    values = make_values()
+    (tmp_path / "conversion_result.txt").write_text(
+        "".join(f"{name} = {value}\n" for name, value in values.items()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert conversion.main() == 1

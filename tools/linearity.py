@@ -1,0 +1,116 @@
+"""Attenuator linearity figures."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tools.fitting import FitError, crossing, threshold_max_gm, window_fit
+from tools.wrdata import TableError, column, read_wrdata
+
+UNIT_DRAIN_V = 0.05
+WINDOW_TOP_V = 1.2
+WINDOW_OFFSET_V = 0.15
+FLOOR_OFFSET_V = 0.25
+CODES = 256
+FULL_SCALE_CODE = 255
+LOWER_LEVEL = 24
+UPPER_LEVEL = 72
+ITERATION_LIMIT = 20
+ITERATION_TOLERANCE_V = 1e-4
+
+
+def iterate_intercept(vg, tap, start):
+    """Anchor the window at the line's own intercept until it stops moving.
+
+    Returns (intercept, converged, iterations). The iteration can slide into the
+    subthreshold knee, where the window runs out of points: the last good value is kept.
+    """
+    anchor = start
+    for iteration in range(1, ITERATION_LIMIT + 1):
+        try:
+            intercept = window_fit(vg, tap, anchor, WINDOW_TOP_V, WINDOW_OFFSET_V)["intercept"]
+        except FitError:
+            return anchor, False, iteration
+        if abs(intercept - anchor) < ITERATION_TOLERANCE_V:
+            return intercept, True, iteration
+        anchor = intercept
+    return anchor, False, ITERATION_LIMIT
+
+
+def figures(taps, unit, vref):
+    """Figures and notes from the gate sweep and the unit-device sweep."""
+    vg = column(taps, "v-sweep")
+    tap3 = column(taps, "v(tap3)")
+    unit_vg = column(unit, "v-sweep")
+    unit_id = -column(unit, "i(vunit_drain)")
+    notes = []
+
+    vt = threshold_max_gm(unit_vg, unit_id, UNIT_DRAIN_V)
+    fit = window_fit(vg, tap3, vt, WINDOW_TOP_V, WINDOW_OFFSET_V)
+    eta = fit["slope"]
+    step = vref / CODES
+    lower = LOWER_LEVEL * step
+    upper = UPPER_LEVEL * step
+
+    floor_vg = vt - FLOOR_OFFSET_V
+    if floor_vg < vg[0]:
+        raise FitError(f"floor point {floor_vg:.3f} V lies below the sweep")
+
+    result = {
+        "nonlinearity_pct": fit["nonlinearity_pct"],
+        "eta_top": eta,
+        "headroom_codes": FULL_SCALE_CODE - (fit["intercept"] + upper / eta) / step,
+        "floor_mv": float(np.interp(floor_vg, vg, tap3)) * 1e3,
+    }
+
+    # Report a missing lower crossing in words, since no number stands for it
+    try:
+        lower_vg = crossing(vg, tap3, lower)
+        upper_vg = crossing(vg, tap3, upper)
+    except FitError as error:
+        notes.append(f"no crossing for the two-point figures: {error}")
+    else:
+        result["residual_low_mv"] = float(fit["residual"](lower_vg)) * 1e3
+        result["two_point_error_mv"] = ((3 * lower_vg - upper_vg) / 2 - fit["intercept"]) * 1e3
+
+    result["vt_device_v"] = vt
+    intercept, converged, iterations = iterate_intercept(vg, tap3, vt)
+    result["vt_iterated_v"] = intercept
+    if not converged:
+        notes.append(f"vt_iterated_v is the last value before the iteration stopped after "
+                     f"{iterations} steps without converging")
+    return result, notes
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    vref = os.environ.get("SIGNOFF_VREF")
+    if not folder or not vref:
+        print("SIGNOFF_DIR and SIGNOFF_VREF must be set", file=sys.stderr)
+        return 2
+    folder = Path(folder)
+    try:
+        vref = float(vref)
+    except ValueError:
+        print(f"SIGNOFF_VREF {vref} is not a number", file=sys.stderr)
+        return 2
+
+    try:
+        taps = read_wrdata(folder / "linearity_taps.txt")
+        unit = read_wrdata(folder / "linearity_unit.txt")
+        result, notes = figures(taps, unit, vref)
+    except (TableError, FitError) as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    for note in notes:
+        print(f"note: {note}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
