@@ -12,10 +12,10 @@ Vlogic vlogic 0 {vdd}
 Vref_source vref_source 0 {vref}
 Rref vref_source vref 100
 
-* clock and reset behind 50 Ohm
+* clock and reset behind 50 Ohm, with reset asserted at 10 ns while the clock is stopped
 Vclk clk_source 0 pulse(0 {vdd} {tclock} 1n 1n 49n {tperiod})
 Rclk clk_source clk 50
-Vrst rst_source 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
+Vrst rst_source 0 pwl(0 {vdd} 10n {vdd} 11n 0 {trelease} 0 {trelease+1n} {vdd})
 Rrst rst_source rst_n 50
 
 * logic input cells

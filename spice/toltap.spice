@@ -28,12 +28,13 @@ Xcomparator vdd vss tap3 level strobe out toltap_comparator
 * logic input cell for the decision
 Xcell_cmp out vss vss vdd vdd cmp sky130_fd_sc_hd__buf_1
 
-* attenuator p-wells to deep n-well, deep n-well to substrate
-Xwell_m4 tap3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=336 perim=283
-Xwell_m3 tap2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=75 perim=71
-Xwell_m2 tap1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=48 perim=48
-Xwell_m1 vss vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=34 perim=37
-Xwell_deep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=760 perim=130
+* attenuator p-wells to the deep n-well at vdd
+* The kit's p-well to deep n-well diode stalls every transient of the sensor (the time step
+* collapses within 100 ns), so each junction is placed as its capacitance at about 1.4 V of
+* reverse bias, from the kit's cj and cjsw, and its leakage is left out.
+Cwell_m4 tap3 vdd 160f
+Cwell_m3 tap2 vdd 37f
+Cwell_m2 tap1 vdd 25f
 
 * estimated wire loads
 Cwire_gate gate vss 30f

@@ -62,12 +62,12 @@ def test_bent_tap(tmp_path):
 
 
 def test_floor_above_level(tmp_path):
-    print("a tap that never falls to level 24 gets no two-point figures")
+    print("a tap that never falls to level 24 gets no two-point figure")
     write_tables(tmp_path, lambda vg: np.maximum(0.7 * (vg - 0.45), 0.15))
     result, values = run(tmp_path)
     assert result.returncode == 0, result.stderr
     assert "two_point_error_mv" not in values
-    assert "residual_low_mv" not in values
+    assert values["residual_low_mv"] > 30
     assert "no crossing" in result.stdout
     assert values["floor_mv"] == pytest.approx(150, abs=0.1)
 

@@ -65,14 +65,17 @@ def figures(taps, unit, vref):
         "floor_mv": float(np.interp(floor_vg, vg, tap3)) * 1e3,
     }
 
-    # Report a missing lower crossing in words, since no number stands for it
+    # Take the residual where the line meets level 24, which exists even when the tap
+    # never falls that low
+    result["residual_low_mv"] = float(fit["residual"]((lower - fit["tap_offset"]) / eta)) * 1e3
+
+    # Report a missing crossing in words, since no number stands for the two-point intercept
     try:
         lower_vg = crossing(vg, tap3, lower)
         upper_vg = crossing(vg, tap3, upper)
     except FitError as error:
-        notes.append(f"no crossing for the two-point figures: {error}")
+        notes.append(f"two_point_error_mv not computed, the tap has no crossing: {error}")
     else:
-        result["residual_low_mv"] = float(fit["residual"](lower_vg)) * 1e3
         result["two_point_error_mv"] = ((3 * lower_vg - upper_vg) / 2 - fit["intercept"]) * 1e3
 
     result["vt_device_v"] = vt
