@@ -4,9 +4,13 @@ PYTHON ?= python3
 CONFIG := signoff/toltap.toml
 CORNER ?= tt_027C_1v80
 
-.PHONY: all rtl generated demo test unit signoff pending gmid clean
+.PHONY: all deps rtl generated demo test unit signoff pending gmid clean
 
 all: rtl
+
+# install the Python packages that the post scripts and tests import
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
 
 rtl: build/rtl/toltap_sar.vvp
 
@@ -20,11 +24,11 @@ generated:
 	$(PYTHON) tools/gen_settling.py --check
 
 # run one calibration at one corner and print the VT code and its error
-demo: rtl
+demo: deps rtl
 	signoff sim $(CONFIG) conversion --corner $(CORNER) --samples 0 | tee build/demo.log
 	@grep -o 'vt_code=[0-9.e+-]*\|vt_error_mv=[0-9.e+-]*' build/demo.log
 
-unit: rtl generated
+unit: deps rtl generated
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl

@@ -116,3 +116,10 @@ The first whole conversion, with 0.2 ns logic edges and the clock running throug
 of 41 stairs, took 386 CPU seconds, against 180. About 70% of its time points fell within 5 ns of a
 clock edge. The logic's edges are now 1 ns, the reference sweep has 21 stairs of 150 ns, and the
 clock starts after it.
+
+### Reset never reached the logic with the clock stopped
+With rst_n low from time zero and no clock edge before its release, Icarus saw no falling edge
+of rst_n, so every register stayed unknown and the calibration never started. The conversion
+bench now asserts reset at 10 ns, as a tester does, and the sequencer testbench starts reset from
+an unknown level. The conversion's post script fails if the tap reset is not low during the
+reference staircase, which catches unknown outputs driven to mid-rail.
