@@ -89,15 +89,20 @@ def test_reset_during_reference_fails(tmp_path):
         conversion.figures(make_values(), wave, 1.8, 1.2)
 
 
-def test_main_reads_run_folder(tmp_path, monkeypatch, capsys):
-    print("the post script reads its run folder and prints figures")
-    make_wave(tmp_path / "conversion_wave.txt")
-    values = make_values()
-    (tmp_path / "conversion_result.txt").write_text(
-        "".join(f"{name} = {value}\n" for name, value in values.items()))
+def run_folder(tmp_path, monkeypatch, wave=True, values=True):
+    if wave:
+        make_wave(tmp_path / "conversion_wave.txt")
+    if values:
+        (tmp_path / "conversion_result.txt").write_text(
+            "".join(f"{name} = {value}\n" for name, value in make_values().items()))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VREF", "1.2")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+
+def test_main_reads_run_folder(tmp_path, monkeypatch, capsys):
+    print("the post script reads its run folder and prints figures")
+    run_folder(tmp_path, monkeypatch)
     assert conversion.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["vt_error_mv"]) == pytest.approx(3.125, abs=0.01)
@@ -106,20 +111,12 @@ def test_main_reads_run_folder(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("text", ["", "t_done = \n", "t_done 5e-6\n"])
 def test_missing_or_garbled_result_fails(tmp_path, monkeypatch, text):
     print("a missing or garbled result file must fail")
-    make_wave(tmp_path / "conversion_wave.txt")
+    run_folder(tmp_path, monkeypatch, values=False)
     (tmp_path / "conversion_result.txt").write_text(text)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VREF", "1.2")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert conversion.main() == 1
 
 
 def test_missing_wave_fails(tmp_path, monkeypatch):
     print("a missing waveform must fail")
-    values = make_values()
-    (tmp_path / "conversion_result.txt").write_text(
-        "".join(f"{name} = {value}\n" for name, value in values.items()))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VREF", "1.2")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    run_folder(tmp_path, monkeypatch, wave=False)
     assert conversion.main() == 1

@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from tools.fitting import FitError, window_fit
-from tools.measure import ramp_threshold, read_values, run_folder, sample
+from tools.fitting import window_fit
+from tools.measure import ramp_threshold, read_values, run_post, sample
 from tools.wrdata import TableError, read_wrdata
 
 # The routed logic's power stays out of the transistor figure until the flow reports it, so
@@ -73,22 +73,16 @@ def figures(values, wave, vdd, vref):
     }
 
 
-def main():
-    try:
-        folder, vref = run_folder()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        names = TIMES + [f"vt{bit}" for bit in range(10)] + [f"ca{bit}" for bit in range(8)] \
-            + [f"cb{bit}" for bit in range(8)]
-        values = read_values(folder / "conversion_result.txt", names)
-        wave = read_wrdata(folder / "conversion_wave.txt")
-        result = figures(values, wave, vdd, vref)
-    except (KeyError, ValueError, TableError, FitError) as error:
-        print(f"conversion: {error}", file=sys.stderr)
-        return 1
+def compute(folder, vref):
+    names = TIMES + [f"vt{bit}" for bit in range(10)] + [f"ca{bit}" for bit in range(8)] \
+        + [f"cb{bit}" for bit in range(8)]
+    values = read_values(folder / "conversion_result.txt", names)
+    wave = read_wrdata(folder / "conversion_wave.txt")
+    return figures(values, wave, float(os.environ["SIGNOFF_VDD"]), vref)
 
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+def main():
+    return run_post("conversion", compute)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -73,3 +74,17 @@ def ramp_threshold(table, gate_name, current_name):
         raise FitError("unit device ramp is not rising")
     grid = np.arange(gate[0], gate[-1], GRID_STEP_V)
     return threshold_max_gm(grid, np.interp(grid, gate, current), UNIT_DRAIN_V)
+
+
+def run_post(name, compute):
+    """Run a post script's computation on its run folder and print its figures."""
+    try:
+        folder, vref = run_folder()
+        result = compute(folder, vref)
+    except (KeyError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    for figure, value in result.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

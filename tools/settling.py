@@ -4,8 +4,7 @@ import sys
 
 import numpy as np
 
-from tools.fitting import FitError
-from tools.measure import ramp_threshold, run_folder, sample
+from tools.measure import ramp_threshold, run_post, sample
 from tools.wrdata import TableError, column, read_wrdata
 
 WINDOW_OFFSET_V = 0.15
@@ -68,20 +67,15 @@ def figures(wave, schedule, cases, finals, vref):
     }
 
 
-def main():
-    try:
-        folder, vref = run_folder()
-        result = figures(read_wrdata(folder / "settling_wave.txt"),
-                         read_wrdata(folder / "settling_schedule.txt"),
-                         read_wrdata(folder / "settling_cases.txt"),
-                         read_wrdata(folder / "settling_final.txt"), vref)
-    except (ValueError, TableError, FitError) as error:
-        print(f"settling: {error}", file=sys.stderr)
-        return 1
+def compute(folder, vref):
+    return figures(read_wrdata(folder / "settling_wave.txt"),
+                   read_wrdata(folder / "settling_schedule.txt"),
+                   read_wrdata(folder / "settling_cases.txt"),
+                   read_wrdata(folder / "settling_final.txt"), vref)
 
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+def main():
+    return run_post("settling", compute)
 
 
 if __name__ == "__main__":

@@ -14,6 +14,9 @@ level 24, so the tap never falls through it in DC. The cause is the weak and mod
 the whole chain near threshold, where every device's current follows the same exponential of the
 gate voltage. Unit counts, L and W moved the top-tap nonlinearity only between 2.7% and 5.3% over
 the corners. There is no fix by sizing, and the nonlinearity and VT-error rows stay pending.
+The sweep confirms the design review's first finding. In the whole sensor the same floor puts c1
+where the tap leaves it (gate 0.54 V at the typical corner), and the reported VT lies 97 to 118 mV
+below the line's intercept at every corner and mismatch sample.
 
 | Sizing | η (tt / ss / ff) | Nonlinearity, % (tt / ss / ff) |
 |---|---|---|
@@ -31,8 +34,9 @@ and 0.710 slow and cold, but 0.684 at ff and 125 C, below the range. A slope of 
 an M4 of 70 to 80 units, beyond the tap3 and gate capacitance budgets.
 
 ### Slope drift with temperature is small
-The slope changes by 0.006 to 0.02 between the corners, not by the 0.077 that the hand model
-predicted.
+The slope changes by 0.006 to 0.02 between the corners, not by the 0.077 that the hand model of the
+design review's second finding predicted, so that finding is not confirmed. η still misses its range
+at ff and 125 C, for the reason above.
 
 ## Comparator
 
