@@ -80,8 +80,9 @@ One thread a run. The figures are CPU seconds at the typical corner, measured wi
 | dac_path | about 35 s | 1 |
 | comparator | about 12 s | 3, and 3 more for the planted fault |
 
-The whole `signoff run` took 10.7 minutes of wall time and 80.6 CPU minutes on 8 cores. On a
-2-core machine expect about 45 minutes. A conversion must take at most 3 CPU minutes, and the
+`.ci/run` on a clean clone, with `make test` and its whole `signoff run` and planted fault, took
+12.6 minutes of wall time and 92.3 CPU minutes on 8 cores. On a 2-core machine expect about
+50 minutes. A conversion must take at most 3 CPU minutes, and the
 first one that ran took 386 s before its clock edges and reference sweep were shortened (see
 doc/design_notes.md).
 
