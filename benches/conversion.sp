@@ -3,7 +3,7 @@ Toltap conversion at one corner
 
 * Sequence: a reference staircase on the gate of the same attenuator while the logic is held
 * in reset with the clock stopped, then reset release and one calibration of 51 cycles.
-.param tperiod=100n tforce=0 tstair=150n vstart=0.5 vstep=35m tunforce=3.15u
+.param tperiod=100n tunforce=3.15u
 + trelease=3.42u tclock=3.45u
 
 * supplies and reference
