@@ -73,6 +73,8 @@ def test_clamped_result_accepted(tmp_path):
     {"ca3": 0.5},
     {"vdd_current": 50e-6, "vref_current": 0.0},
     {"stair_count": 40.5},
+    {"stair_step": 0.025},
+    {"stair_time": 150e-9},
 ])
 def test_inconsistent_values_fail(tmp_path, changes):
     print(f"inconsistent values {changes} must fail")

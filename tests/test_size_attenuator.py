@@ -114,9 +114,11 @@ def test_netlist_units():
             assert all(f" {key}=" in line for key in ("ad", "as", "pd", "ps"))
 
 
-def test_bench_unit_matches_netlist():
-    print("the linearity bench's unit device must be the attenuator's unit")
-    bench = (ROOT / "benches" / "linearity.sp").read_text()
-    match = re.search(r"^Xunit .* W=(\S+) L=(\S+)", bench, re.M)
+@pytest.mark.parametrize("deck, name", [("linearity.sp", "Xunit"), ("conversion.sp", "XMunit"),
+                                        ("settling.sp", "XMunit")])
+def test_bench_unit_matches_netlist(deck, name):
+    print(f"the unit device of {deck} must be the attenuator's unit")
+    bench = (ROOT / "benches" / deck).read_text()
+    match = re.search(rf"^{name} .* W=(\S+) L=(\S+) .*ad=(\S+) as=(\S+) pd=(\S+) ps=(\S+)", bench, re.M)
     assert match
     assert (float(match.group(1)), float(match.group(2))) == (sizing.UNIT_WIDTH, sizing.UNIT_LENGTH)

@@ -14,6 +14,7 @@ from tools.wrdata import TableError, read_wrdata
 LOGIC_ALLOWANCE_UW = 30.0
 RESET_LOW_V = 0.1
 SAMPLE_BEFORE_STEP_S = 5e-9
+STAIR_TOLERANCE_V = 5e-3
 
 TIMES = ["t_release", "t_done", "period", "t_force", "stair_time", "stair_start", "stair_step",
          "stair_count", "vdd_current", "vref_current"]
@@ -39,7 +40,14 @@ def reference_line(wave, values):
     reset = sample(wave, "v(xtop.rst)", ends)
     if np.any(reset > RESET_LOW_V):
         raise TableError(f"tap reset is asserted during the reference sweep ({reset.max():.3f} V)")
-    return sample(wave, "v(gate)", ends), sample(wave, "v(tap3)", ends)
+
+    # Check that the deck's staircase is the one described, so no sample falls on a ramp
+    gate = sample(wave, "v(gate)", ends)
+    expected = values["stair_start"] + values["stair_step"] * np.arange(count)
+    if np.any(np.abs(gate - expected) > STAIR_TOLERANCE_V):
+        worst = int(np.argmax(np.abs(gate - expected)))
+        raise TableError(f"stair {worst} reads {gate[worst]:.4f} V, expected {expected[worst]:.4f} V")
+    return gate, sample(wave, "v(tap3)", ends)
 
 
 def figures(values, wave, vdd, vref):

@@ -67,6 +67,11 @@ echo "start code" > settling_cases.txt
 """
 
 
+def pwl_text(points):
+    """PWL points as text, each level a multiple of vdd."""
+    return " ".join(f"{time:.4g} {{vdd*{value}}}" for time, value in points)
+
+
 def bit_wave(bit):
     """PWL points of one code bit over the case list, with 1 ns edges at each bit start."""
     points = [(0.0, 0)]
@@ -78,16 +83,16 @@ def bit_wave(bit):
             points.append((start, level))
             points.append((start + EDGE, new))
             level = new
-    return " ".join(f"{time:.4g} {'{' + 'vdd*' + str(value) + '}'}" for time, value in points)
+    return pwl_text(points)
 
 
-def pulse_wave(start, end, first=1):
-    """PWL points of a pulse repeated in every bit period, starting with the case list."""
+def pulse_wave(start, end):
+    """PWL points of a pulse repeated in every bit period of the case list."""
     points = [(0.0, 0)]
-    for index in range(first, len(CODES) + 1):
+    for index in range(1, len(CODES) + 1):
         base = index * PERIOD
         points += [(base + start, 0), (base + start + EDGE, 1), (base + end, 1), (base + end + EDGE, 0)]
-    return " ".join(f"{time:.4g} {'{' + 'vdd*' + str(value) + '}'}" for time, value in points)
+    return pwl_text(points)
 
 
 def render():
