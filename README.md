@@ -81,8 +81,8 @@ One thread a run. The figures are CPU seconds at the typical corner, measured wi
 | comparator | about 12 s | 3, and 3 more for the planted fault |
 
 `.ci/run` on a clean clone, with `make test` and its whole `signoff run` and planted fault, took
-12.6 minutes of wall time and 92.3 CPU minutes on 8 cores. On a 2-core machine expect about
-50 minutes. A conversion must take at most 3 CPU minutes, and the
+9.3 and 12.6 minutes of wall time (68 and 92 CPU minutes) in two runs on 8 cores. On a 2-core
+machine expect about 35 to 50 minutes. A conversion must take at most 3 CPU minutes, and the
 first one that ran took 386 s before its clock edges and reference sweep were shortened (see
 doc/design_notes.md).
 
