@@ -1,12 +1,16 @@
 # Toltap build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/toltap.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_027C_1v80
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := toltap_atten toltap_comparator
 
-.PHONY: all deps rtl generated demo test unit signoff pending gmid clean
+.PHONY: all deps rtl generated layout layout-png demo test unit signoff pending gmid knee crossings clean
 
-all: rtl
+all: rtl layout
 
 # install the Python packages that the post scripts and tests import
 deps:
@@ -14,9 +18,24 @@ deps:
 
 rtl: build/rtl/toltap_sar.vvp
 
-build/rtl/toltap_sar.vvp: rtl/toltap_sar.sv
+build/rtl/toltap_sar.vvp: rtl/toltap_sar.sv rtl/toltap_knee.svh
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -I rtl -o $@ $<
+
+# draw the attenuator and the comparator
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/toltap_atten.gds: layout/toltap_atten.tcl spice/toltap_atten.spice
+	mkdir -p build/layout
+	$(MAGIC) layout/toltap_atten.tcl
+
+build/layout/toltap_comparator.gds: layout/toltap_comparator.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/toltap_comparator.tcl
+
+# picture the drawn blocks for the documents
+layout-png: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png; done
 
 # check that every generated netlist and deck matches its generator
 generated:
@@ -31,14 +50,26 @@ demo: deps rtl
 unit: deps rtl generated
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+# Run every configuration, and fail at the end if any of them failed.
+signoff: rtl layout
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+# set the knee correction from the extracted core's last whole sign-off run
+knee:
+	$(PYTHON) -m tools.knee_correction --collect build/signoff/toltap/spec \
+		--run "$(RUN)"
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 test: unit signoff pending
+
+# run each block's shortest bench at the crossing cases, outside CI
+crossings: deps rtl layout
+	$(PYTHON) -m tools.crossings --jobs 2
 
 gmid:
 	$(PYTHON) -m tools.gmid build/gmid

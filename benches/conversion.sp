@@ -67,7 +67,7 @@ set wr_singlescale
 set wr_vecnames
 let tstop = 3.45u + 52 * 100n
 save done vt9 vt8 vt7 vt6 vt5 vt4 vt3 vt2 vt1 vt0 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0
-+ i(Vvdd) i(Vref_source) gate tap3 xtop.rst unit_gate i(Vunit)
++ i(Vvdd) i(Vref_source) gate tap3 xtop.rst strobe unit_gate i(Vunit)
 
 * run one calibration and the reference staircase
 tran 5n $&tstop
@@ -91,6 +91,6 @@ foreach bit vt9 vt8 vt7 vt6 vt5 vt4 vt3 vt2 vt1 vt0 ca7 ca6 ca5 ca4 ca3 ca2 ca1 
   echo "$bit = $&final" >> conversion_result.txt
 end
 
-wrdata conversion_wave.txt v(gate) v(tap3) v(xtop.rst) v(unit_gate) i(vunit)
+wrdata conversion_wave.txt v(gate) v(tap3) v(xtop.rst) v(strobe) v(unit_gate) i(vunit)
 .endc
 .end

@@ -95,3 +95,76 @@ list in ``signoff/pending``.
      - The conversion bench adds the logic's 30 uW allowance to power_uw until the flow
        reports the routed logic's power, which will then replace it.
      - conversion power_uw and its test
+
+Review after the first build
+----------------------------
+
+The first whole-circuit build was read again with its netlists, benches, pending list and the
+waveforms of its typical-corner conversion, and the remaining plan (η, layout, model, logic
+bench and flow) was worked through by hand. Findings 14 to 17 concern parts that are built
+later, so they name the pending line that holds them until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 12
+     - At tt_027C_1v80 the c1 trial (code 115) reads tap3 at 90.2 mV 100 ns after release and
+       110.2 mV at the strobe, still rising. In DC tap3 never falls to level 24 at tt and ff,
+       so c1 is set by how far tap3 charges in 200 ns. At code 64 the reset switch's charge
+       leaves tap3 at −24.5 mV after release. The drawn layout's capacitance moves c1.
+     - high
+     - None that keeps the levels and η. The conversion bench prints tap3 at the strobe of
+       the trials at c1 and c1 + 1 at every corner, the shift from schematic to extracted core
+       is recorded in the design notes, and one fixed knee correction K is set from the
+       extracted core's errors.
+     - conversion bench (tap3_strobe_c1_mv, tap3_strobe_c1p1_mv, two_point_vt_error_mv) at
+       every corner and sample
+   * - 13
+     - η at ff and 125 C lies on a line in 1/S4 and reaches only about 0.698 at an M4 of 80
+       units, so the first fix proposed (70 to 80 units) still misses 0.70.
+     - high
+     - M4 of 102 units at the present chain, which gives at least 0.703 at ff and at most
+       0.745 at ss. The gate and tap3 capacitance budgets give way, and settling is run
+       again at ss_n40C_1v71 for the larger kick at release.
+     - linearity bench eta_top at three corners, settling row at ss_n40C_1v71, the
+       attenuator's own configuration
+   * - 14
+     - One VT code is 2.34 mV and c1 counts three times, so a model that agrees within
+       ±2 codes must give tap3 at the strobe within about 0.5 mV. A model that starts tap3 at
+       0 V, where the reset switch leaves it near −40 mV at ff, reads 2.2 mV high.
+     - high
+     - The model starts tap3 at the block transient's value 1 ns after release, and fits C
+       and that value in the logic's own sequence at the codes that bracket level 24. Open
+       until the model is built.
+     - pending ``toltap:spec:model_agreement`` and ``model``
+   * - 15
+     - Fitting tap3's capacitance on the leaf cells misses the p-well junction and wire load
+       (about 170 fF of 450 to 490 fF) that live in the top level. The model's tap then reads
+       14 to 19 mV high and the VT code is 9 to 12 codes off.
+     - high
+     - The capacitance transient runs on the top level, as the conversion does, and a unit
+       test removes Cwell_m4 and expects the fitted C to fall by about 160 fF. Open until the
+       model is built.
+     - pending ``model``
+   * - 16
+     - A slip such as a missing well half of M4 moves the model and the transistors alike,
+       so the agreement row alone cannot catch a circuit fault aimed at the model.
+     - medium
+     - The model bench prints its fitted η, with a project row of 0.70 to 0.75, and the model
+       fault is aimed at that row. Open until the model is built.
+     - pending ``fault_model``
+   * - 17
+     - The model's gate settles first-order. After the step from code 0 to 128 the gate is
+       still 60 mV low at release at ss, so a reference search without the trial history
+       expects 127 where the logic finds 128, for a crossing at 127.5.
+     - medium
+     - The logic bench's reference search carries the previous trial's gate state, and its
+       table holds crossings half a code below codes 128 and 64. Open until the logic bench
+       is built.
+     - pending ``logic_bench``

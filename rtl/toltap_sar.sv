@@ -1,7 +1,11 @@
 // Toltap calibration sequencer
 `timescale 1ns / 1ps
+`include "toltap_knee.svh"
 
-module toltap_sar (
+module toltap_sar #(
+    // knee correction in VT codes, added to the two-point code
+    parameter int KNEE_CODES = `TOLTAP_KNEE_CODES
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
@@ -35,7 +39,8 @@ module toltap_sar (
     wire last_phase = (phase == 2'd2);
     wire decided    = ~cmp;
     wire [7:0] kept = (code & ~(8'd1 << bit_index)) | ({7'd0, decided} << bit_index);
-    wire [10:0] triple = 11'd3 * c1 + 11'd1;
+    wire signed [11:0] plain = 12'sd3 * $signed({4'd0, c1}) + 12'sd1 - $signed({4'd0, c2});
+    wire signed [11:0] corrected = plain + 12'(KNEE_CODES);
 
     // step the searches on rising edges
     always_ff @(posedge clk or negedge rst_n) begin
@@ -81,7 +86,7 @@ module toltap_sar (
                 finish    <= 1'b1;
             end
         end else if (finish) begin
-            vt_code <= (triple < {3'd0, c2}) ? 10'd0 : 10'(triple - {3'd0, c2});
+            vt_code <= (corrected < 0) ? 10'd0 : (corrected > 12'sd1023) ? 10'd1023 : 10'(corrected);
             finish  <= 1'b0;
             done    <= 1'b1;
         end

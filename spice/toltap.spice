@@ -1,8 +1,8 @@
 * Toltap top level
 
 * The code, reset, strobe and select lines arrive from the logic and leave through kit output
-* cells. Wire loads are estimates from the floorplan, and the attenuator's p-well junctions sit
-* here so that the leaf cells match their layouts alone.
+* cells. Wire loads between the blocks are estimates from the floorplan. The attenuator and the
+* comparator are drawn, so their own wiring comes from their extracted netlists.
 
 .subckt toltap vdd vss vref code0 code1 code2 code3 code4 code5 code6 code7 tap_rst_in strobe_in sel72_in cmp gate tap3
 
@@ -28,19 +28,18 @@ Xcomparator vdd vss tap3 level strobe out toltap_comparator
 * logic input cell for the decision
 Xcell_cmp out vss vss vdd vdd cmp sky130_fd_sc_hd__buf_1
 
-* attenuator p-wells to the deep n-well at vdd
-* The kit's p-well to deep n-well diode stalls every transient of the sensor (the time step
-* collapses within 100 ns), so each junction is placed as its capacitance at about 1.4 V of
-* reverse bias, from the kit's cj and cjsw, and its leakage is left out.
-Cwell_m4 tap3 vdd 160f
-Cwell_m3 tap2 vdd 37f
-Cwell_m2 tap1 vdd 25f
+* attenuator p-wells to the deep n-well at vdd, the part that extraction leaves out
+* Magic extracts each drawn p-well as 0.12 fF/um2 of area capacitance to vdd, with no sidewall.
+* The kit's diode gives 187, 44 and 32 fF for the drawn wells at 1.5 V of reverse bias, and the
+* difference is placed here. The diode itself stalls every transient of the sensor, so its
+* leakage is checked apart, in the well_leakage bench.
+Cwell_m4 tap3 vdd 115f
+Cwell_m3 tap2 vdd 31f
+Cwell_m2 tap1 vdd 23f
 
 * estimated wire loads
 Cwire_gate gate vss 30f
 Cwire_tap3 tap3 vss 8f
-Cwire_tap2 tap2 vss 4f
-Cwire_tap1 tap1 vss 4f
 Cwire_level level vss 10f
 Cwire_lvl24 lvl24 vss 25f
 Cwire_lvl72 lvl72 vss 25f

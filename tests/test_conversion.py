@@ -14,15 +14,26 @@ def unit_current(gate, vt=0.5):
     return 2e-4 * (smooth - 0.025) * 0.05 + 1e-12
 
 
-def make_wave(path, reset_level=0.0):
+# Sixteen strobes of the calibration, before the reference staircase in this made-up wave
+STROBES = 1.0e-6 + 300e-9 * np.arange(16)
+
+
+def make_wave(path, reset_level=0.0, strobes=STROBES):
     time = np.arange(0, 5.6e-6 + 41 * 200e-9, 1e-9)
     unit_gate = np.interp(time, [0, 5e-6], [0.1, 1.1])
     stair = np.clip(np.floor((time - 5.6e-6) / 200e-9), 0, None)
     gate = np.where(time >= 5.6e-6, 0.4 + 0.02 * stair, 0.0)
     tap = ETA * np.maximum(gate - VT_LINE, 0)
+    strobe = np.zeros_like(time)
+
+    # Hold tap3 at 100 mV plus the trial number in mV before each strobe
+    for trial, start in enumerate(strobes):
+        strobe[(time >= start - 0.1e-9) & (time < start + 50e-9)] = 1.8
+        tap[(time > start - 200e-9) & (time < start + 50e-9)] = 0.100 + trial * 1e-3
+
     reset = np.full_like(time, reset_level)
-    rows = np.column_stack([time, gate, tap, reset, unit_gate, -unit_current(unit_gate)])
-    lines = [" time v(gate) v(tap3) v(xtop.rst) v(unit_gate) i(vunit)"]
+    rows = np.column_stack([time, gate, tap, reset, strobe, unit_gate, -unit_current(unit_gate)])
+    lines = [" time v(gate) v(tap3) v(xtop.rst) v(strobe) v(unit_gate) i(vunit)"]
     lines += [" ".join(f"{value:.9e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -51,6 +62,48 @@ def test_known_conversion(tmp_path):
     assert result["analog_power_uw"] == pytest.approx(105, abs=1e-6)
     assert (result["vt_code"], result["c1"], result["c2"]) == (236, 150, 215)
     assert result["vt_device_v"] == pytest.approx(0.5, abs=0.02)
+    assert result["two_point_code"] == 236 and result["knee_codes"] == 0
+    assert result["two_point_vt_error_mv"] == pytest.approx(3.125, abs=0.01)
+
+
+def test_trial_codes():
+    print("search trials for c1 150 and the ends of the range")
+    assert conversion.trial_codes(150) == [128, 192, 160, 144, 152, 148, 150, 151]
+    assert conversion.trial_codes(255) == [128, 192, 224, 240, 248, 252, 254, 255]
+    assert conversion.trial_codes(0) == [128, 64, 32, 16, 8, 4, 2, 1]
+
+
+def test_lower_crossing_figures(tmp_path):
+    print("c1 150 is trial 6 and c1 + 1 trial 7")
+    wave = read_wrdata(make_wave(tmp_path / "wave.txt"))
+    result = conversion.figures(make_values(), wave, 1.8, 1.2)
+    assert result["tap3_strobe_c1_mv"] == pytest.approx(106.0, abs=1e-3)
+    assert result["tap3_strobe_c1p1_mv"] == pytest.approx(107.0, abs=1e-3)
+
+
+def test_lower_crossing_at_other_trials(tmp_path):
+    print("c1 151 is trial 7 and c1 + 1 = 152 trial 4")
+    wave = read_wrdata(make_wave(tmp_path / "wave.txt"))
+    result = conversion.figures(make_values(c1=151, vt_code=239), wave, 1.8, 1.2)
+    assert result["tap3_strobe_c1_mv"] == pytest.approx(107.0, abs=1e-3)
+    assert result["tap3_strobe_c1p1_mv"] == pytest.approx(104.0, abs=1e-3)
+
+
+def test_knee_moves_reported_code(tmp_path):
+    print("a knee of 10 codes adds 23.4 mV to the reported VT and leaves the two-point figure")
+    wave = read_wrdata(make_wave(tmp_path / "wave.txt"))
+    result = conversion.figures(make_values(vt_code=246), wave, 1.8, 1.2, knee=10)
+    assert result["vt_error_mv"] == pytest.approx(3.125 + 23.4375, abs=0.01)
+    assert result["two_point_vt_error_mv"] == pytest.approx(3.125, abs=0.01)
+    with pytest.raises(TableError):
+        conversion.figures(make_values(vt_code=236), wave, 1.8, 1.2, knee=10)
+
+
+def test_missing_strobe_fails(tmp_path):
+    print("fifteen strobes must fail")
+    wave = read_wrdata(make_wave(tmp_path / "wave.txt", strobes=STROBES[:15]))
+    with pytest.raises(TableError):
+        conversion.figures(make_values(), wave, 1.8, 1.2)
 
 
 def test_error_below_line(tmp_path):

@@ -29,10 +29,10 @@ TARGET_ETAS = (0.24, 0.48, 0.725)
 START_TOP_UNITS = 24
 
 # Unit counts of M1 to M4 in the netlist
-UNIT_COUNTS = (4, 6, 10, 48)
+UNIT_COUNTS = (4, 6, 10, 102)
 
 # Reset switch, outside the deep n-well
-RESET_WIDTH = 6.0
+RESET_WIDTH = 12.0
 RESET_LENGTH = 0.45
 
 # Contacted source or drain strip beside each gate, in um
@@ -142,7 +142,8 @@ def netlist(counts=UNIT_COUNTS, width=UNIT_WIDTH, length=UNIT_LENGTH,
         f"* Equation 16 at eta {TARGET_ETAS[0]}, {TARGET_ETAS[1]} and {TARGET_ETAS[2]} gives units "
         + ", ".join(str(count) for count in start) + ".",
         f"* M4 is raised to {counts[3]} units because the knee near threshold pulls the fitted slope",
-        "* of tap3 well below the level-1 figure, so the typical-corner slope stays inside its range.",
+        "* of tap3 well below the level-1 figure, most at ff and 125 C. The slope reaches 0.703 at ff",
+        "* with about 98 units and 0.745 at ss and -40 C with about 106, and the count lies midway.",
         "* Level-1 factors of these counts: " + ", ".join(f"{eta:.3f}" for eta in level1) + ".",
         "* Every device sits in its own p-well with body on its source. The p-well junctions to the",
         "* deep n-well are placed in the top level.",
@@ -158,7 +159,7 @@ def netlist(counts=UNIT_COUNTS, width=UNIT_WIDTH, length=UNIT_LENGTH,
     lines += [
         "",
         "* Tap reset in the substrate, wide enough to hold tap3 under a fifth of its settled value",
-        "* at full scale, long enough to keep its leakage negligible when hot",
+        "* against the wide M4, long enough to keep its leakage negligible when hot",
         f"XMR tap3 rst vss vss sky130_fd_pr__nfet_01v8 W={reset_width} L={reset_length} nf=1 "
         f"{_geometry(reset_width)}",
         ".ends toltap_atten",

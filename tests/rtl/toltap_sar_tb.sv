@@ -1,7 +1,10 @@
 // Toltap sequencer testbench
 `timescale 1ns / 1ps
+`include "toltap_knee.svh"
 
-module toltap_sar_tb;
+module toltap_sar_tb #(
+    parameter int KNEE = `TOLTAP_KNEE_CODES
+);
 
     localparam real PERIOD = 100.0;
     localparam real VREF = 1.2;
@@ -22,7 +25,7 @@ module toltap_sar_tb;
     int  failures = 0;
     int  checks = 0;
 
-    toltap_sar dut (.*);
+    toltap_sar #(.KNEE_CODES(KNEE)) dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -97,19 +100,24 @@ module toltap_sar_tb;
         check((^{vt_code, c1, c2}) !== 1'bx, $sformatf("result known %b %b %b", vt_code, c1, c2));
     endtask
 
+    function automatic int corrected_code(int plain);
+        int value = plain + KNEE;
+        return (value < 0) ? 0 : (value > 1023) ? 1023 : value;
+    endfunction
+
     task automatic ideal_case(input real threshold, input real factor);
-        int want1, want2, want_vt;
+        int want1, want2, plain;
         real error;
         convert(threshold, factor, 0);
         want1 = expected_code(24.0 * STEP);
         want2 = expected_code(72.0 * STEP);
-        want_vt = 3 * want1 - want2 + 1;
+        plain = 3 * want1 - want2 + 1;
         check(c1 == want1, $sformatf("c1 %0d, expected %0d", c1, want1));
         check(c2 == want2, $sformatf("c2 %0d, expected %0d", c2, want2));
-        check(vt_code == want_vt, $sformatf("vt_code %0d, expected %0d", vt_code, want_vt));
-        error = vt_code * LSB - threshold;
-        check(error <= 4.7e-3 && error >= -4.7e-3, $sformatf("VT error %0.2f mV", error * 1e3));
-        $display("vt %0.4f V eta %0.3f: c1 %0d c2 %0d vt_code %0d error %0.2f mV", threshold, factor, c1, c2, vt_code, error * 1e3);
+        check(vt_code == corrected_code(plain), $sformatf("vt_code %0d, expected %0d with knee %0d", vt_code, corrected_code(plain), KNEE));
+        error = (3 * c1 - c2 + 1) * LSB - threshold;
+        check(error <= 4.7e-3 && error >= -4.7e-3, $sformatf("two-point VT error %0.2f mV", error * 1e3));
+        $display("vt %0.4f V eta %0.3f: c1 %0d c2 %0d vt_code %0d (knee %0d) two-point error %0.2f mV", threshold, factor, c1, c2, vt_code, KNEE, error * 1e3);
     endtask
 
     // Assert reset from X after time zero, so that every process already waits on the edge.
@@ -127,7 +135,7 @@ module toltap_sar_tb;
 
         convert(0.54, 0.72, 1);
         check(c1 == 0 && c2 == 255, $sformatf("forced codes c1 %0d c2 %0d", c1, c2));
-        check(vt_code == 0, $sformatf("clamped result %0d", vt_code));
+        check(vt_code == corrected_code(-254), $sformatf("clamped result %0d with knee %0d", vt_code, KNEE));
 
         $display("%0d passed, %0d failed", checks - failures, failures);
         if (failures != 0) $fatal(1, "sequencer testbench failed");

@@ -23,20 +23,90 @@ below the line's intercept at every corner and mismatch sample.
 | 4, 6, 10, 24 units, L = 3 um | 0.660 / 0.658 / 0.649 | 3.57 / 2.69 / 4.89 |
 | M4 of 56 units, L = 3 um | 0.713 / 0.719 / 0.691 | 3.88 / 2.94 / 5.22 |
 | M4 of 48 units, L = 3 um (η at the low end) | 0.706 / 0.710 / 0.686 | 3.84 / 2.91 / 5.18 |
-| M4 of 48 units, L = 2.5 um (kept) | 0.705 / 0.710 / 0.684 | 3.94 / 2.94 / 5.28 |
+| M4 of 48 units, L = 2.5 um (L kept) | 0.705 / 0.710 / 0.684 | 3.94 / 2.94 / 5.28 |
 | M4 of 48 units, L = 6 um | 0.707 / 0.710 / 0.691 | 3.61 / 2.76 / 4.92 |
 
 ### Fitted slope below the level-1 factor
 Equation 16 of "A Linear Monolithic Active Attenuator with Multiple Output Taps" sizes the starting
 units for a top-tap factor of 0.725, but the sweep gives 0.660, because the knee at the low end of
-the window pulls the least-squares slope down. M4 was doubled to 48 units. η is then 0.705 typical
-and 0.710 slow and cold, but 0.684 at ff and 125 C, below the range. A slope of 0.70 there needs
-an M4 of 70 to 80 units, beyond the tap3 and gate capacitance budgets.
+the window pulls the least-squares slope down, most at ff and 125 C. M4 was first doubled to 48
+units, which left η at 0.684 at ff_125C_1v89, below its range. The fix is a lower k, and M4 now has
+102 units. η at ff gains only about 0.0002 a unit while η at ss gains about 0.0003, so the window is
+narrow. η reaches 0.703 at ff_125C_1v89 with 98 units and 0.745 at ss_n40C_1v71 with about 106, and
+102 units lie midway.
+
+The sizings were compared in a DC sweep of the attenuator alone (the linearity deck without the
+comparator, run in ngspice with the sign-off corners' model sections). Unless noted, the units
+are W = 0.5 um and L = 2.5 um. The comparator's gate draws
+no DC current, and that sweep gave the linearity bench's η at 48 and at 102 units to within
+0.0001. The first and the kept rows come from
+`signoff sim signoff/toltap.toml linearity --corner CORNER --samples 0`.
+
+| Units of M1 to M4 | η tt_027C_1v80 | η ss_n40C_1v71 | η ff_125C_1v89 | Run |
+|---|---|---|---|---|
+| 4, 6, 10, 48 | 0.7051 | 0.7101 | 0.6836 | linearity bench |
+| 4, 6, 10, 80 | 0.7251 | 0.7347 | 0.6987 | attenuator sweep |
+| 4, 6, 10, 90 | 0.7286 | 0.7392 | 0.7013 | attenuator sweep |
+| 4, 6, 10, 96 | 0.7305 | 0.7415 | 0.7026 | attenuator sweep |
+| 4, 6, 10, 98 | 0.7310 | 0.7422 | 0.7030 | attenuator sweep |
+| 4, 6, 10, 100 | 0.7316 | 0.7429 | 0.7034 | attenuator sweep |
+| 4, 6, 10, 104 | 0.7326 | 0.7443 | 0.7042 | attenuator sweep |
+| 4, 6, 10, 106 | 0.7331 | 0.7449 | 0.7045 | attenuator sweep |
+| 4, 6, 10, 110 | 0.7340 | 0.7461 | 0.7052 | attenuator sweep |
+| 4, 6, 10, 120 | 0.7361 | 0.7488 | 0.7067 | attenuator sweep |
+| 4, 6, 10, 140 | 0.7395 | 0.7533 | 0.7090 | attenuator sweep |
+| 2, 4, 6, 48 | 0.7273 | 0.7373 | 0.7007 | attenuator sweep |
+| 2, 4, 6, 56 | 0.7317 | 0.7429 | 0.7039 | attenuator sweep |
+| 2, 4, 6, 64 | 0.7351 | 0.7473 | 0.7063 | attenuator sweep |
+| 2, 4, 8, 56 | 0.7310 | 0.7416 | 0.7039 | attenuator sweep |
+| 2, 4, 8, 64 | 0.7345 | 0.7461 | 0.7064 | attenuator sweep |
+| 4, 6, 10, 90, L = 2.1 um | 0.7261 | 0.7377 | 0.6979 | attenuator sweep |
+| 4, 6, 10, 102, L = 2.1 um | 0.7293 | 0.7420 | 0.7002 | attenuator sweep |
+| 4, 6, 10, 110, L = 2.1 um | 0.7311 | 0.7444 | 0.7015 | attenuator sweep |
+| 4, 6, 10, 102 (kept) | 0.7321 | 0.7436 | 0.7038 | linearity bench |
+
+A smaller chain under a smaller M4 (2, 4, 6 and 56 units) gives the same η, because η follows k
+alone. It was not taken, because it moves tap1 and tap2 away from their factors of 0.24 and 0.48 and
+halves the tap conductance at VT + 0.15 V (9.6 uS against 17 uS at ff in the attenuator sweep). A
+shorter unit (L = 2.1 um), which would cut the gate capacitance for the same ratios, lowers η at ff,
+and no count then meets both ends. The kept sizing gives these figures in the linearity bench:
+
+| Figure | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
+|---|---|---|---|
+| η | 0.7321 | 0.7436 | 0.7038 |
+| Nonlinearity | 4.04% | 3.00% | 5.39% |
+| Upper-crossing headroom | 67.4 codes | 47.8 codes | 94.7 codes |
+| tap3 at VT − 0.25 V | 182 mV | 891 mV | 224 mV |
+| Residual at the lower crossing | 70.6 mV | 47.6 mV | 111.1 mV |
+| Unit-device VT | 0.571 V | 0.647 V | 0.484 V |
+
+A lower k also lifts the floor, by about n·UT·ln 2 for each halving of k. In DC, tap3 now stays at
+136 mV or more at ss and −40 C, so level 24 is crossed in DC at no sign-off corner and the
+two-point error is printed at none. At ss the point VT − 0.25 V lies where the whole chain is off
+and tap3 floats up on junction leakage from vdd, which is why the floor reads 891 mV there.
+
+### Reset switch against the wider M4
+With 102 units of M4 and the 6 um reset switch, the attenuator sweep with the reset asserted held
+tap3 at up to 28%, 27% and 31% of its settled value (tt, ss, ff), against the budget of 20%. The
+reset switch is now 12 um wide at the same 0.45 um length, which holds it at 17%, 16% and 19%. Its
+charge injection at release doubles.
+
+### Settling with the wider M4
+On the schematic, `signoff sim signoff/toltap.toml settling --corner ss_n40C_1v71 --samples 0` gives
+0.394 mV, against 0.102 mV with 48 units and a limit of 1 mV. The worst case is the gate after the
+step from code 255 down to 171, where M4's gate to tap3 capacitance kicks the gate at release. The
+tap error is 0.213 mV and the tap is held at 13.8% under reset. The same bench gives 0.148 mV at
+tt_027C_1v80 and 0.279 mV at ff_125C_1v89, where the tap is held at 18.5%. These runs placed the top
+level's 160 fF on tap3 for the p-well junction of a 48-unit M4. In a copy of the ss run with 340 fF
+there, the error fell to 0.193 mV, so the row does not hang on that estimate. With ff transistors
+and high res and cap, a case outside the sign-off corners, the same bench gives 1.065 mV, against
+0.346 mV in a copy of that run with the 48-unit M4. The slow string recovers the gate from the
+larger kick too late. Its figures and the attenuators tried against it are in "Toltap crossing
+runs".
 
 ### Slope drift with temperature is small
-The slope changes by 0.006 to 0.02 between the corners, not by the 0.077 that the hand model of the
-design review's second finding predicted, so that finding is not confirmed. η still misses its range
-at ff and 125 C, for the reason above.
+η changes by 0.01 to 0.04 between the corners, not by the 0.077 that the hand model of the design
+review's second finding predicted, so that finding is not confirmed.
 
 ## Comparator
 
