@@ -43,7 +43,7 @@ generated:
 	$(PYTHON) tools/gen_settling.py --check
 
 # run one calibration at one corner and print the VT code and its error
-demo: deps rtl
+demo: deps rtl layout
 	signoff sim $(CONFIG) conversion --corner $(CORNER) --samples 0 | tee build/demo.log
 	@grep -o 'vt_code=[0-9.e+-]*\|vt_error_mv=[0-9.e+-]*' build/demo.log
 

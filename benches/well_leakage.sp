@@ -5,8 +5,10 @@ Vdd vdd 0 {vdd}
 Vcells vdd_cells 0 {vdd}
 
 * two attenuators at the gate of the c1 trial, taps reset for 50 ns and then released
-* Code 87 is c1 at ff_125C_1v89 in the schematic conversion with the 102-unit M4.
-.param gate_c1={87*vref/256}
+* Code 83 is c1 at ff_125C_1v89 in the conversion with the drawn attenuator and comparator.
+* tap3 here lacks the comparator and the top level's loads, so it charges faster and the
+* leakage moves it more than in the sensor.
+.param gate_c1={83*vref/256}
 Vgate gate 0 {gate_c1}
 Vrst reset 0 pwl(0 {vdd} 50n {vdd} 51n 0)
 Xrst_driver reset 0 0 vdd_cells vdd_cells rst sky130_fd_sc_hd__buf_2

@@ -30,8 +30,8 @@ list in ``signoff/pending``.
    * - 2
      - η trimmed at 27 C drifts outside 0.70 to 0.75 at the temperature extremes.
      - high
-     - η is sized from simulation. The sweep shows a drift of 0.006 to 0.02, not the 0.08 of
-       the hand model, but η at ff and 125 C is low (0.684).
+     - η is sized from simulation. The sweep shows a drift of 0.01 to 0.04, not the 0.08 of
+       the hand model. With M4 at 102 units η is 0.732, 0.744 and 0.704 (finding 13).
      - linearity bench eta_top at three corners
    * - 3
      - Regular nfet_01v8 and pfet_01v8 switches are both off near mid-rail at ss, −40 C and
@@ -86,8 +86,9 @@ list in ``signoff/pending``.
    * - 10
      - Odd unit counts cannot be split into two mirrored well halves.
      - medium
-     - Even counts from the start (4, 6, 10 and 48).
-     - tests of tools/size_attenuator.py, and LVS of the drawn attenuator once it exists
+     - Even counts from the start (4, 6, 10 and now 102).
+     - tests of tools/size_attenuator.py, and LVS of the drawn attenuator in
+       signoff/toltap_atten.toml
    * - 11
      - The power row judged only the transistors, while the logic runs in d_cosim and draws no
        supply current. Analog blocks at 190 uW and logic at 30 uW would pass at 220 uW.

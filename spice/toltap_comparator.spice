@@ -22,7 +22,9 @@ XMT4 tail nbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1.5 nf=1 ad=1.16 as=1.16 p
 
 * preamp input pair, four units a side for common centroid, n-well on the tail
 * 60 um2 a side sets the offset near 1.07 mV sigma against 149 fF on inp. The n-well on the tail
-* removes the body effect, without which the tail has no headroom at 1.71 V.
+* removes the body effect, without which the tail has no headroom at 1.71 V. A wider pair
+* (W = 15) holds every offset sample within 4 mV, but its 73 fF more on tap3 slows the lower
+* crossing at ff and spreads the VT error over the corners past what one knee correction covers.
 XMPA1 da inp tail tail sky130_fd_pr__pfet_01v8 W=10 L=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPA2 da inp tail tail sky130_fd_pr__pfet_01v8 W=10 L=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPA3 da inp tail tail sky130_fd_pr__pfet_01v8 W=10 L=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -57,7 +59,7 @@ XRLB4 rlb3 vss vss sky130_fd_pr__res_high_po w=1.41 l=102.85
 XMCP clkb strobe vdd vdd sky130_fd_pr__pfet_01v8 W=2.8 L=0.2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XMCN clkb strobe vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* StrongARM clock device, half the input pair's width, enough for a 2 ns decision at 0.5 mV
+* StrongARM clock device, enough for a 2 ns decision at 0.5 mV
 XMCK sat clkb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * StrongARM input pair

@@ -3,6 +3,7 @@ import pytest
 
 from tools import conversion
 from tools.fitting import FitError
+from tools.knee_correction import read_knee
 from tools.wrdata import TableError, read_wrdata
 
 VT_LINE = 0.55
@@ -148,19 +149,22 @@ def run_folder(tmp_path, monkeypatch, wave=True, values=True):
     if wave:
         make_wave(tmp_path / "conversion_wave.txt")
     if values:
+        values = make_values(vt_code=236 + read_knee())
         (tmp_path / "conversion_result.txt").write_text(
-            "".join(f"{name} = {value}\n" for name, value in make_values().items()))
+            "".join(f"{name} = {value}\n" for name, value in values.items()))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VREF", "1.2")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
 
 
 def test_main_reads_run_folder(tmp_path, monkeypatch, capsys):
-    print("the post script reads its run folder and prints figures")
+    print("the post script reads its run folder and the committed knee, and prints figures")
     run_folder(tmp_path, monkeypatch)
     assert conversion.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["vt_error_mv"]) == pytest.approx(3.125, abs=0.01)
+    assert float(printed["two_point_vt_error_mv"]) == pytest.approx(3.125, abs=0.01)
+    assert float(printed["knee_codes"]) == read_knee()
+    assert float(printed["vt_error_mv"]) == pytest.approx(3.125 + read_knee() * 1.2 / 512 * 1e3, abs=0.01)
 
 
 @pytest.mark.parametrize("text", ["", "t_done = \n", "t_done 5e-6\n"])

@@ -1,7 +1,8 @@
 # Toltap design notes
 
-Each entry is a failure met while the first cut was built, with its cause and the fix or the
-reason there is none. Figures name the run that gave them, and all come from schematic runs.
+Each entry is a failure met while the design was built, with its cause and the fix or the
+reason there is none. Figures name the run that gave them and say whether it simulated the
+schematic or the extracted layout of the drawn blocks.
 
 ## Attenuator
 
@@ -139,7 +140,43 @@ because the cost is CPU time alone.
 With strobe low both NAND inputs are high, so an operating point can land on the latch's metastable
 point and draw about 28 uA. Power is therefore read from transients only.
 
+### Offset from unequal clock coupling in the first layout
+The first drawn comparator showed 0.4 to 0.7 mV of offset with no mismatch in its own
+configuration's comparator bench, against 0.04 mV on the schematic. The inverted strobe (clkb)
+coupled about 0.15 fF more into one StrongARM output than into the other, and each femtofarad of
+imbalance is worth about 2.6 mV. The drawing now mirrors a clkb column on the far side, runs the
+reset's clkb track midway between the crossed xa and xb gate tracks, and faces the pair's drains,
+which holds the imbalance near 0.02 fF and the offset at 0.04 to 0.06 mV at the three corners.
+Any later edit near xa, xb or clkb must be checked again against this.
+
+### Slower decision after extraction
+The extracted comparator decides in 2.81, 4.21 and 2.03 ns (tt, ss, ff) against 1.97, 2.90 and
+1.42 ns on the schematic, in `signoff run signoff/toltap_comparator.toml`. About 7 fF of wiring on
+each of xa and xb and the wiring of the latch's nets make the difference. The row's limit is
+20 ns, so nothing was moved.
+
+### Offset past 4 mV at one mismatch sample
+The offset rows take 8 fixed-seed samples at each corner on the extracted comparator. With the
+pair at W = 10 um, one sample at ff_125C_1v89 read −4.13 and −4.18 mV (lower and upper common
+mode) against ±4 mV, with about 1.27 mV of sigma at tt (`signoff run signoff/toltap.toml`). A pair
+of W = 15 um (90 um2 a side) held all 24 samples within −2.45 to +0.87 mV and added 73 fF on
+tap3 (cin 234 fF). That capacitance slowed the lower crossing at ff more than at the other
+corners, and the whole-sensor VT error then spread over 39.3 mV across the corners and samples
+(below), more than one knee correction can center within ±20 mV. The W = 10 um pair was kept,
+and the offset rows stay open with their figures.
+
 ## String DAC, tree and mux
+
+### Gate recovery from M4's kick at the passive crossing
+With ff transistors at 125 C and high res and cap, the settling bench gave 1.065 mV on the
+schematic and 1.644 mV with the extracted attenuator, against 1 mV (crossing runs). Release lifts
+the gate by 178 mV within 10 ns through the 102-unit M4's gate to tap3 capacitance, and the gate
+then recovers through the string's Thevenin resistance (about 28 of the 35.6 kΩ path) with a time
+constant of about 41 ns. The segments' body is now 1 um instead of 2 um, which gives 66 kΩ of
+string and 22 uW at the typical corner. The same case then reads 0.28 mV with the extracted
+attenuator, and the path at ss_n40C_1v71 is 41.1 kΩ (was 46.4). Eight mismatch samples of the
+dac_path bench at tt give a string INL of 0.14 to 0.45 LSB. The gate net holds 0.52 pF with the
+extracted attenuator, above the 0.4 pF of the plan, which gives way because settling holds.
 
 ### Gate capacitance read twice the budget at low frequency
 The first path bench took the gate net's capacitance from its admittance at 100 kHz and read
@@ -179,11 +216,54 @@ The settling bench stopped with the time step too small on a strobe edge with th
 integration. A little damping of the trapezoidal rule (xmu = 0.4) lets it through at less cost than
 Gear integration, which took 45 s instead of 36 s for the first 1.5 us.
 
+### DC value of tap3 at the lower crossing out of reach in the conversion
+To print tap3's DC value at c1 and c1 + 1, the conversion bench was given a segment after the
+calibration that forced the gate to both codes for 1.5 us each. At ff_125C_1v89 tap3 was still
+rising by 0.35 mV in 100 ns at the end of the second segment, so it gave no DC value, and the run
+took 181 CPU seconds against the limit of 180. The segment was dropped. The bench prints tap3 at
+the strobe of both trials, and the DC value of tap3 against the gate comes from the linearity
+bench's sweep at the same corner, where tap3 never falls to level 24 at any sign-off corner.
+
+### Lower crossing moved by the drawn core
+The table gives the conversion at each corner on the schematic (`signoff sim signoff/toltap.toml
+conversion --corner CORNER --samples 0 --schematic`) and with the attenuator and comparator
+extracted (`signoff run signoff/toltap.toml`). Both use the present top level, whose well loads
+hold only the part of the p-well junctions that extraction leaves out, so about 95 fF of tap3's
+load (the wells' area part and the comparator's wiring) is missing from the schematic runs.
+
+| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|
+| c1 | 109 | 111 | 130 | 131 | 80 | 83 |
+| c2 | 189 | 189 | 208 | 208 | 160 | 160 |
+| Two-point code | 139 | 145 | 183 | 186 | 81 | 90 |
+| Two-point VT error | −96.5 mV | −82.4 mV | −90.0 mV | −82.9 mV | −80.0 mV | −58.7 mV |
+| tap3 at the c1 strobe | 113.4 mV | 113.4 mV | 112.3 mV | 110.4 mV | 109.5 mV | 111.4 mV |
+| tap3 at the c1 + 1 strobe | 117.4 mV | 117.6 mV | 116.0 mV | 114.2 mV | 114.1 mV | 115.4 mV |
+
+The extra capacitance slows tap3's charge within the 200 ns, so c1 rises by 1 to 3 codes and the
+reported VT by 3 to 9 codes. The upper crossing does not move. The shift is largest at ff and
+125 C, where the DC floor lies furthest above level 24 and c1 depends most on the charge.
+
+### Knee correction against the corner spread
+The VT error of the two-point code is systematic, so one fixed correction K is added to it in the
+logic and set from the midpoint of the smallest and largest error over the three corners and their
+8 mismatch samples. With the W = 15 um comparator pair the errors lay between −83.9 and −44.6 mV,
+39.3 mV apart. K = 27 then gives −20.6 to +18.7 mV and K = 28 gives −18.3 to +21.1 mV, so no
+whole code meets ±20 mV, and that attempt failed. With the W = 10 um pair the errors lie closer
+together, from −88.6 to −56.3 mV over the 27 conversions of the run recorded in
+doc/knee_record.csv, and `make knee` sets K = 31 codes (72.7 mV), which leaves −15.9 to +16.3 mV.
+
 ### Kit well diode stalled every transient
 With the kit's parasitic p-well to deep n-well diode at each attenuator well, tap3 rang by hundreds
 of millivolts within the first 100 ns with the gate held at 0.5 V, and the run stopped. Without
 the diodes the same interval took 3.6 s instead of 95 s and the tap sat at 142 mV. The junctions
-are now their capacitance at about 1.4 V of reverse bias, and their leakage is not simulated.
+are now their capacitance at about 1.5 V of reverse bias. Magic's extraction of the drawn
+attenuator holds each p-well as 0.12 fF/um2 of area capacitance to vdd, with no sidewall and no
+bias, so the top level places only the rest (115, 31 and 23 fF on tap3, tap2 and tap1, against the
+kit diode's 187, 44 and 32 fF for the drawn wells). The leakage is checked in the well_leakage
+bench, which finds each junction's current in an operating point at the full supply and injects
+it into a second attenuator's taps as a current, because the diode on a tap stalls that bench's
+transient too.
 
 ### Conversion over its CPU budget
 The first whole conversion, with 0.2 ns logic edges and the clock running through a reference sweep
