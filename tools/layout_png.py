@@ -1,10 +1,4 @@
-"""Picture of a drawn layout, in the kit's layer colours.
-
-Usage: $PYTHON_EXE tools/layout_png.py LAYOUT.gds PICTURE.png [--width PIXELS]
-
-It needs the klayout Python module, which $PYTHON_EXE has, and reads the kit's layer
-properties from $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp when they exist.
-"""
+"""Picture of a drawn layout."""
 
 import argparse
 import os

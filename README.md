@@ -26,11 +26,11 @@ takes three cycles of the 10 MHz clock (reset and step, settle, compare), and a 
 
 The attenuator and the comparator are drawn (layout/), and every whole-circuit figure below
 simulates their extracted netlists (capacitance only), with the DAC, the mux and the kit cells as
-schematics and the top level's wire loads and well junctions. The figures come from one
-`signoff run signoff/toltap.toml` on this machine with the knee correction at 0, whose bench is
-named in the last column. The VT-error rows add K = 31 codes to the two-point error of that run,
-which is how the logic reports them, and the last `signoff run` in CI reads them directly. The
-real-number model does not exist yet, so no figure comes from it.
+schematics and the top level's wire loads and well junctions. The figures come from the
+`signoff run signoff/toltap.toml` of `.ci/run` on a clean clone on this machine, with the knee
+correction at K = 31 codes, whose bench is named in the last column. The two-point rows come from
+the run before it, with K = 0, whose errors set K (doc/knee_record.csv). The real-number model does
+not exist yet, so no figure comes from it.
 
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | Bench |
 |---|---|---|---|---|---|
