@@ -118,9 +118,11 @@ One thread a run. The figures are CPU seconds at the typical corner, measured wi
 | comparator | 10 s | 3, and 24 mismatch samples |
 | well_leakage | 5 s | 1 |
 
-These are the drawn design's figures, with the extracted attenuator and comparator. One
-`signoff run signoff/toltap.toml` took 19 minutes of wall time and 126 CPU minutes on 8 cores.
-The two configurations of the drawn blocks take under a minute each, with their planted faults.
+These are the drawn design's figures, with the extracted attenuator and comparator. `.ci/run` on a
+clean clone, with the unit tests, the layouts and `signoff run` on all three configurations with
+their planted faults, took 14.9 minutes of wall time and 111 CPU minutes on 8 cores, of which the
+two configurations of the drawn blocks took under a minute each. On a 2-core machine expect about
+60 minutes.
 A conversion must take at most 3 CPU minutes, and the first one that ran took 386 s before its
 clock edges and reference sweep were shortened (see doc/design_notes.md).
 
