@@ -21,14 +21,8 @@ CASES = (
     ("ff, high res and cap", "ff_125C_1v89_rchigh", None),
 )
 
-# Shortest bench of each block and the rows it answers to, as figure, min, max
-ROWS = {
-    "comparator": (("delay_ns", None, 20.0),),
-    "dac_path": (("path_kohm", None, 60.0),),
-    "linearity": (("eta_top", 0.70, 0.75), ("headroom_codes", 5.0, None),
-                  ("nonlinearity_pct", None, 1.0)),
-    "settling": (("settle_error_mv", None, 1.0),),
-}
+# Shortest bench of each block
+BENCHES = ("comparator", "dac_path", "linearity", "settling")
 
 
 def command(bench, corner, at, schematic=False):
@@ -55,17 +49,9 @@ def figures(bench, text):
     return values
 
 
-def judge(bench, values):
-    """Met or missed for each row of the bench."""
-    verdicts = []
-    for name, low, high in ROWS[bench]:
-        value = values.get(name) if values else None
-        if not isinstance(value, float):
-            verdicts.append((name, None, "no figure"))
-            continue
-        met = (low is None or value >= low) and (high is None or value <= high)
-        verdicts.append((name, value, "met" if met else "missed"))
-    return verdicts
+def verdicts(text):
+    """signoff's own row lines, as (row, verdict) pairs."""
+    return re.findall(r"^row (\S+), (.*)$", text, re.M)
 
 
 def run_bench(bench, cases, folder, schematic):
@@ -81,11 +67,11 @@ def run_bench(bench, cases, folder, schematic):
         name = f"{bench}.{corner}{'.' + at.replace('=', '') if at else ''}.log"
         (folder / name).write_text(text)
         values = figures(bench, text)
-        verdicts = judge(bench, values)
-        summary = ", ".join(f"{row} {state}" for row, _, state in verdicts)
+        rows = verdicts(text)
+        summary = ", ".join(f"{row} {state.split(':')[0]}" for row, state in rows) or "no row judged"
         print(f"finished {bench} at {label} in {seconds:.0f} s: {summary}", flush=True)
         results.append({"bench": bench, "case": label, "command": shlex.join(words),
-                        "text": text, "values": values, "verdicts": verdicts,
+                        "text": text, "values": values, "verdicts": rows,
                         "status": process.returncode, "seconds": seconds})
     return results
 
@@ -100,7 +86,7 @@ def line_of(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bench", action="append", choices=sorted(ROWS),
+    parser.add_argument("--bench", action="append", choices=BENCHES,
                         help="run only this bench (repeatable)")
     parser.add_argument("--case", action="append", type=int, choices=range(1, len(CASES) + 1),
                         help="run only this case, counted from 1 (repeatable)")
@@ -109,7 +95,7 @@ def main(argv=None):
                         help="simulate the schematics of drawn blocks too")
     args = parser.parse_args(argv)
 
-    benches = args.bench or list(ROWS)
+    benches = args.bench or list(BENCHES)
     cases = [CASES[number - 1] for number in args.case] if args.case else list(CASES)
     OUTPUT.mkdir(parents=True, exist_ok=True)
 
@@ -124,9 +110,8 @@ def main(argv=None):
     for result in results:
         lines.append(f"$ {result['command']}")
         lines.append(line_of(result))
-        for row, value, state in result["verdicts"]:
-            shown = "" if value is None else f" {value:.4g}"
-            lines.append(f"  {row}{shown}: {state}")
+        for row, state in result["verdicts"]:
+            lines.append(f"  {row}: {state}")
         lines.append("")
     (OUTPUT / "results.txt").write_text("\n".join(lines))
     print("\n".join(lines))
@@ -134,8 +119,8 @@ def main(argv=None):
 
     broken = [result for result in results if result["values"] is None]
     missed = [result for result in results
-              if any(state == "missed" for _, _, state in result["verdicts"])]
-    print(f"{len(results)} runs, {len(broken)} without figures, {len(missed)} with a missed row")
+              if any(not state.startswith("met") for _, state in result["verdicts"])]
+    print(f"{len(results)} runs, {len(broken)} without figures, {len(missed)} with a row not met")
     return 1 if broken else 0
 
 

@@ -26,11 +26,10 @@ make crossings
 
 The target runs `python3 -m tools.crossings --jobs 2`, which calls
 `signoff sim tools/crossings.toml BENCH --samples 0` with each case's options, two benches at a
-time.
-It prints each run as it starts and ends, then writes every printed figure line with its command
-and verdicts to build/crossings/results.txt, and each run's whole output to a log beside it. A run
-with `--bench` or `--case` rewrites results.txt with its own runs alone. The script exits non-zero
-only when a run prints no figures.
+time. It prints each run as it starts and ends, then writes every printed figure line with its
+command and signoff's own row verdicts to build/crossings/results.txt, and each run's whole output
+to a log beside it. The script judges nothing itself. A run with `--bench` or `--case` rewrites
+results.txt with its own runs alone. The script exits non-zero only when a run prints no figures.
 
 | Option | Use |
 |---|---|
@@ -91,7 +90,11 @@ those of the second.
 | linearity | ff, high res and cap | `signoff sim tools/crossings.toml linearity --corner ff_125C_1v89_rchigh --samples 0` | η 0.7038, headroom 94.7 codes, nonlinearity 5.39% | η and headroom met |
 
 Every block works at every case, and every row is met apart from the nonlinearity, which is out of
-reach at every corner. The linearity bench holds no passives, so its passive cases repeat the
+reach at every corner. signoff first gave the settling row at ss with low res and cap as not
+measured, because 0.019 mV against a 1 mV limit looked to it like a figure that had lost its unit's
+prefix. The settling bench now lists settle_error_mv as printed in mV, and a rerun of that case
+(`python3 -m tools.crossings --jobs 2 --bench settling --bench linearity --case 4`) gave the same
+0.019 mV, judged met. The linearity bench holds no passives, so its passive cases repeat the
 figures of their transistor corner. The gate net reads 0.50 to 0.53 pF with the extracted
 attenuator, above the 0.4 pF of "Budgets" in "Toltap architecture", which gives way because
 settling holds.

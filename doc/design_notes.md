@@ -265,6 +265,14 @@ bench, which finds each junction's current in an operating point at the full sup
 it into a second attenuator's taps as a current, because the diode on a tap stalls that bench's
 transient too.
 
+### Leakage bench on a false operating point
+The first well_leakage bench compared two attenuators in one operating point at ff_125C_1v89, one
+with the kit's diodes on its taps. It reported a 188 mV shift of tap3, because the operating point
+of the second chain had M4 off and tap2 near 0.9 V, a state the sensor never reaches from its tap
+reset. The bench now releases both taps from a 50 ns reset in a transient, as the logic does, and
+reads tap3 at the strobe and after 4 us. It gives a 0.098 mV shift at the strobe of the c1 trial
+with the drawn wells (`signoff run signoff/toltap.toml`).
+
 ### Conversion over its CPU budget
 The first whole conversion, with 0.2 ns logic edges and the clock running through a reference sweep
 of 41 stairs, took 386 CPU seconds, against 180. About 70% of its time points fell within 5 ns of a
