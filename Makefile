@@ -8,13 +8,14 @@ CORNER ?= tt_027C_1v80
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := toltap_atten toltap_comparator
 
-.PHONY: all deps rtl generated layout layout-png demo test unit signoff pending gmid knee crossings clean
+.PHONY: all deps rtl generated layout layout-png plots demo test unit signoff pending gmid knee crossings \
+	model-threshold model-crossing logic flow clean
 
 all: rtl layout
 
 # install the Python packages that the post scripts and tests import
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
 
 rtl: build/rtl/toltap_sar.vvp
 
@@ -36,6 +37,10 @@ build/layout/toltap_comparator.gds: layout/toltap_comparator.tcl
 # picture the drawn blocks for the documents
 layout-png: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png; done
+
+# draw the datasheet's plots from the last whole sign-off run
+plots: deps layout
+	$(PYTHON) -m tools.datasheet_plots --spec build/signoff/toltap/spec
 
 # check that every generated netlist and deck matches its generator
 generated:
@@ -70,6 +75,20 @@ test: unit signoff pending
 # run each block's shortest bench at the crossing cases, outside CI
 crossings: deps rtl layout
 	$(PYTHON) -m tools.crossings --jobs 2
+
+# long records on the model, written to doc/
+model-threshold: deps rtl
+	$(PYTHON) -m tools.model_records threshold
+
+model-crossing: deps rtl layout
+	$(PYTHON) -m tools.model_records crossing
+
+# run the logic bench or the logic's flow alone
+logic:
+	$(PYTHON) -m tools.logic_bench --folder build/logic
+
+flow:
+	$(PYTHON) flow/run.py
 
 gmid:
 	$(PYTHON) -m tools.gmid build/gmid

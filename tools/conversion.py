@@ -10,9 +10,12 @@ from tools.knee_correction import KNEE_FILE, clamp_code, read_knee
 from tools.measure import ramp_threshold, read_values, run_post, sample
 from tools.wrdata import TableError, column, read_wrdata
 
-# The routed logic's power stays out of the transistor figure until the flow reports it, so
-# the power row carries its allowance from the budget instead.
+# The logic is not in the transistor figure. The power row adds the larger of its allowance
+# and the routed logic's power from flow/run.py (typical corner, activity 0.1), as that run
+# printed it on this machine, because benches share no results.
 LOGIC_ALLOWANCE_UW = 30.0
+LOGIC_FLOW_UW = 36.4
+LOGIC_UW = max(LOGIC_ALLOWANCE_UW, LOGIC_FLOW_UW)
 RESET_LOW_V = 0.1
 SAMPLE_BEFORE_STEP_S = 5e-9
 SAMPLE_BEFORE_STROBE_S = 0.5e-9
@@ -107,7 +110,7 @@ def figures(values, wave, vdd, vref, knee=0):
         "cycles": (values["t_done"] - values["t_release"]) / values["period"],
         "vt_error_mv": (reported - line["intercept"]) * 1e3,
         "two_point_vt_error_mv": (two_point * vref / 512 - line["intercept"]) * 1e3,
-        "power_uw": analog_uw + LOGIC_ALLOWANCE_UW,
+        "power_uw": analog_uw + LOGIC_UW,
         "analog_power_uw": analog_uw,
         "vt_code": vt_code,
         "two_point_code": two_point,

@@ -1,0 +1,481 @@
+"""Model bench."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tools import model
+from tools.conversion import figures as conversion_figures, trial_codes
+from tools.fitting import FitError, threshold_max_gm
+from tools.knee_correction import KNEE_FILE, read_knee
+from tools.measure import read_values, sample
+from tools.wrdata import TableError, column, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = ("buf_1", "buf_2", "buf_4", "inv_1")
+KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+UNIT_DRAIN_V = 0.05
+WINDOW_OFFSET_V = 0.15
+CODES = 256
+LEVELS = (24, 72)
+FIRST_TRIAL = 128
+
+# The conversion leaves the gate at full scale with the tap released before reset is let go,
+# which charges tap1 and tap2, and the chain holds that charge through the lower trials. The
+# charging run starts the same way, with the tap released at code 255 and then at code 0.
+PREAMBLE = (255, 0)
+GATE_SLOT = len(PREAMBLE)
+COMPARATOR_LINE = "Xcomparator vdd vss tap3 level strobe out toltap_comparator"
+PROBED_LINE = "Xcomparator vdd vss tap3_probe level strobe out toltap_comparator\nVprobe tap3_probe tap3 dc 0"
+M4_UNITS = 102
+
+# Sequencer timing of one bit
+PERIOD_S = 100e-9
+SLOT_S = 3 * PERIOD_S
+RELEASE_S = 50e-9
+STROBE_S = 250e-9
+EDGE_S = 1e-9
+START_SAMPLE_S = 1e-9
+SAMPLE_BEFORE_STROBE_S = 0.5e-9
+SLOPE_SPAN_S = 10e-9
+
+# Run limits, in seconds of wall time for one single-threaded run
+SPICE_LIMIT_S = 1800
+LOGIC_LIMIT_S = 300
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def progress(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF",
+             "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    try:
+        numbers = {name: float(os.environ[name]) for name in names[3:]}
+    except ValueError as error:
+        raise BenchError(f"corner setting is not a number: {error}") from None
+    return {
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "vdd": numbers["SIGNOFF_VDD"],
+        "vref": numbers["SIGNOFF_VREF"],
+        "temperature": numbers["SIGNOFF_TEMP"],
+    }
+
+
+def write_kit_cells(path):
+    """Copy the kit cells that the top level uses into the run folder."""
+    library = Path(os.environ.get("PDK_ROOT", "")) / KIT_LIBRARY
+    if not library.is_file():
+        raise BenchError(f"{library}: no such file, PDK_ROOT must point at the kit")
+    text = library.read_text()
+    cells = []
+    for name in KIT_CELLS:
+        match = re.search(rf"^\.subckt sky130_fd_sc_hd__{name} .*?^\.ends\b.*?$", text, re.S | re.M)
+        if not match:
+            raise BenchError(f"{library}: no cell sky130_fd_sc_hd__{name}")
+        cells.append(match.group(0))
+    path.write_text("\n".join(cells) + "\n")
+
+
+def write_deck(source, target, includes, replace=None):
+    """Copy a bench deck with the corner's includes after its title line."""
+    lines = Path(source).read_text().splitlines()
+    if not lines or not lines[0].strip():
+        raise BenchError(f"{source}: no title line")
+    body = "\n".join(lines[1:])
+    for old, new in (replace or {}).items():
+        if old not in body:
+            raise BenchError(f"{source}: {old} not found")
+        body = body.replace(old, new)
+    body = body.replace("$ROOT", str(ROOT))
+    head = [lines[0]] + [f".include {path}" for path in includes]
+    Path(target).write_text("\n".join(head) + "\n" + body + "\n")
+
+
+def run_spice(deck, folder):
+    """Run one deck single-threaded and fail on any error it reports."""
+    log = deck.with_suffix(".log")
+    progress(f"running {deck.name}")
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=SPICE_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck.name} ran past {SPICE_LIMIT_S} s") from None
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*error|fatal|aborted|simulation interrupted|unable to open", text,
+                                           re.I | re.M):
+        raise BenchError(f"{deck.name} failed, see {log}")
+    return text
+
+
+def thermal_voltage(temperature):
+    return BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
+
+
+def unit_device(folder, corner):
+    """VT, n and Is of one unit device, and its max-gm threshold for the window."""
+    table = read_wrdata(folder / "unit_sweep.txt")
+    gate = column(table, "v-sweep")
+    device = model.fit_unit_device(gate, -column(table, "i(vsat)"), corner["thermal_voltage"])
+    window_threshold = threshold_max_gm(gate, -column(table, "i(vtriode)"), UNIT_DRAIN_V)
+    return device, window_threshold
+
+
+def string_levels(folder):
+    """DC gate voltage at every code and the two comparison levels, from the string."""
+    values = read_raw_op(folder / "string_op.raw")
+    names = {24: "v(lvl24)", 72: "v(lvl72)"}
+    gate = np.zeros(CODES)
+    for code in range(1, CODES):
+        name = names.get(code, f"v(xdac.t{code})")
+        if name not in values:
+            raise TableError(f"string operating point has no {name}")
+        gate[code] = values[name]
+    if np.any(np.diff(gate) <= 0):
+        raise TableError("string taps do not rise with the code")
+    return gate, {level: gate[level] for level in LEVELS}
+
+
+def read_raw_op(path):
+    """Node voltages of an ASCII raw file holding one operating point."""
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    text = path.read_text()
+    head, marker, tail = text.partition("Values:")
+    if not marker:
+        raise TableError(f"{path}: no values")
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", head.partition("Variables:")[2], re.M)
+    numbers = tail.split()
+    if not names or len(numbers) != len(names) + 1:
+        raise TableError(f"{path}: {len(names)} variables and {len(numbers)} values")
+    try:
+        values = [float(number) for number in numbers[1:]]
+    except ValueError as error:
+        raise TableError(f"{path}: {error}") from None
+    return {name.lower() if name.startswith("v(") else f"v({name.lower()})": value
+            for name, value in zip(names, values)}
+
+
+def trip_point(log):
+    """Trip point of the comparator's run, tap less level in volts."""
+    found = re.findall(r"^trip_mv = (\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise TableError(f"comparator run printed {len(found)} trip points")
+    value = float(found[0]) * 1e-3
+    if not np.isfinite(value):
+        raise TableError("comparator trip point is not finite")
+    return value
+
+
+def measured_slope(trials):
+    """Mean rise of tap3 over the last 10 ns before the strobe of the bracketing trials."""
+    slopes = []
+    for trial in trials:
+        end = trial["strobe_time"] - SAMPLE_BEFORE_STROBE_S
+        begin = end - SLOPE_SPAN_S
+        taps = np.interp([begin, end], trial["time"], trial["tap3"])
+        slopes.append((taps[1] - taps[0]) / SLOPE_SPAN_S)
+    return float(np.mean(slopes))
+
+
+def model_slope(params, level):
+    """The model's tap3 slope at the strobe of the first code whose settled strobe value
+    reaches the level."""
+    for code in range(CODES):
+        gate = params["gate_level"][code]
+        tap = model.tap_at(gate, code, RELEASE_S, STROBE_S, params)
+        if tap >= level:
+            return float(model.charge_rate(gate, tap, params))
+    raise BenchError(f"the model's tap never reaches {level * 1e3:.1f} mV")
+
+
+def write_probe_top(path):
+    """Copy of the top level with a source in front of the comparator's tap input."""
+    text = (ROOT / "spice/toltap.spice").read_text()
+    if text.count(COMPARATOR_LINE) != 1:
+        raise BenchError(f"top level has no single line {COMPARATOR_LINE!r}")
+    path.write_text(text.replace(COMPARATOR_LINE, PROBED_LINE))
+
+
+def lower_trip(folder, includes, slots, c1, vdd):
+    """Trip point at level 24, found in place at the c1 trial after the trial before it."""
+    write_probe_top(folder / "toltap_probe.spice")
+    index = slots.index(c1)
+    write_sequence(folder / "sequence_situ.spice", list(PREAMBLE) + [slots[index - 1], c1], vdd)
+    write_deck(ROOT / "benches/model_situ.sp", folder / "situ.sp", includes)
+    return trip_point(run_spice(folder / "situ.sp", folder))
+
+
+def upper_trip(folder, includes, level, slope, capacitance):
+    """Trip point at level 72 on the comparator alone, the tap ramping at its slope."""
+    deck = folder / "trip72.sp"
+    write_deck(ROOT / "benches/model_trip.sp", deck, includes,
+               {".param level=0.1125 slope=0 ctap=1p": f".param level={level:.9g} "
+                f"slope={slope:.6g} ctap={capacitance:.6g}"})
+    return trip_point(run_spice(deck, folder))
+
+
+def sequence(c1):
+    """Codes of the charging run's slots: the preamble, then every trial of the search that ends
+    at c1, so that each bracketing trial has the conversion's whole history."""
+    trials = trial_codes(c1)
+    for code in (c1, c1 + 1):
+        if code not in trials:
+            raise BenchError(f"code {code} is not a trial of the search that ends at {c1}")
+    return list(PREAMBLE) + trials
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + ")"
+
+
+def write_sequence(path, slots, vdd):
+    """Sources of code, tap reset and strobe for the charging run, the tap released and the
+    strobe low through the preamble."""
+    lines = ["* written by the model bench"]
+    for bit in range(8):
+        points = [(0.0, vdd * (slots[0] >> bit & 1))]
+        for slot, code in enumerate(slots[1:], start=1):
+            start = slot * SLOT_S
+            points += [(start, points[-1][1]), (start + EDGE_S, vdd * (code >> bit & 1))]
+        lines.append(f"Vcode{bit} code{bit} 0 {pwl(points)}")
+    reset = [(0.0, 0.0)]
+    strobe = [(0.0, 0.0)]
+    for slot in range(len(PREAMBLE), len(slots)):
+        start = slot * SLOT_S
+        reset += [(start, reset[-1][1]), (start + EDGE_S, vdd), (start + RELEASE_S, vdd),
+                  (start + RELEASE_S + EDGE_S, 0.0)]
+        strobe += [(start + STROBE_S, 0.0), (start + STROBE_S + EDGE_S, vdd),
+                   (start + SLOT_S, vdd), (start + SLOT_S + EDGE_S, 0.0)]
+    lines.append(f"Vtap_rst tap_rst 0 {pwl(reset)}")
+    lines.append(f"Vstrobe strobe 0 {pwl(strobe)}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def bracketing_slots(slots, c1):
+    """Slots of the trials at c1 and c1 + 1."""
+    return [slots.index(c1), slots.index(c1 + 1)]
+
+
+def charging_trials(folder, slots, c1):
+    """Waveforms of the two bracketing trials, times from the start of the run."""
+    wave = read_wrdata(folder / "charging_wave.txt")
+    trials = []
+    for slot in bracketing_slots(slots, c1):
+        start = slot * SLOT_S
+        time = column(wave, "time")
+        inside = (time >= start) & (time <= start + SLOT_S)
+        trials.append({
+            "time": time[inside],
+            "gate": column(wave, "v(gate)")[inside],
+            "tap3": column(wave, "v(tap3)")[inside],
+            "code": slots[slot],
+            "previous": slots[slot - 1],
+            "step_time": start,
+            "release_time": start + RELEASE_S + EDGE_S / 2,
+            "strobe_time": start + STROBE_S + EDGE_S / 2,
+            "gate_at_step": sample(wave, "v(gate)", [start])[0],
+            "tap3_at_strobe": sample(wave, "v(tap3)", [start + STROBE_S + EDGE_S / 2 - SAMPLE_BEFORE_STROBE_S])[0],
+        })
+    return trials
+
+
+def gate_time_constant(folder, gate_level):
+    """Time constant of the gate's step from code 0 to the first trial of a search."""
+    wave = read_wrdata(folder / "charging_wave.txt")
+    start = GATE_SLOT * SLOT_S
+    time = column(wave, "time")
+    inside = (time >= start) & (time <= start + SLOT_S)
+    return model.fit_gate_settling(time[inside], column(wave, "v(gate)")[inside], start,
+                                   sample(wave, "v(gate)", [start])[0], gate_level[FIRST_TRIAL])
+
+
+def run_logic(folder, params_path):
+    """One calibration of the sequencer with the model in Icarus."""
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise BenchError(f"{tool} is not installed")
+    image = folder / "model_calibration.vvp"
+    sources = [ROOT / "rtl/toltap_sar.sv", ROOT / "rtl/toltap_model.sv", ROOT / "benches/model_calibration.sv"]
+    progress("building the sequencer and the model in Icarus")
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-o", str(image),
+                            *map(str, sources)], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"Icarus build failed: {build.stderr.strip()}")
+    progress("running one calibration on the model")
+    try:
+        run = subprocess.run(["vvp", "-n", str(image), f"+model_params={params_path}"], cwd=folder,
+                             capture_output=True, text=True, timeout=LOGIC_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"model calibration ran past {LOGIC_LIMIT_S} s") from None
+    (folder / "model_calibration.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
+        raise BenchError("model calibration failed, see model_calibration.log")
+    return parse_calibration(run.stdout)
+
+
+def parse_calibration(text):
+    """Trials and result of the model's calibration log."""
+    trials = [(int(code), int(select), float(tap), int(decision)) for code, select, tap, decision in
+              re.findall(r"^trial code (\d+) sel72 (\d) tap3 (\S+) cmp (\d)$", text, re.M)]
+    result = re.findall(r"^result c1 (\d+) c2 (\d+) vt_code (\d+)$", text, re.M)
+    if len(result) != 1:
+        raise TableError(f"model calibration printed {len(result)} result lines")
+    if len(trials) != 16:
+        raise TableError(f"model calibration printed {len(trials)} trials, expected 16")
+    c1, c2, vt_code = map(int, result[0])
+    return {"trials": trials, "c1": c1, "c2": c2, "vt_code": vt_code}
+
+
+def model_strobe(params, slots, slot):
+    """The model's tap3 at the strobe of one slot, its gate carried through the slots before."""
+    gate = params["gate_level"][slots[0]]
+    for code in slots[1:slot]:
+        gate = model.settled_gate(gate, code, SLOT_S, params)
+    return model.tap_at(gate, slots[slot], RELEASE_S, STROBE_S, params)
+
+
+def bench(corner):
+    folder = corner["folder"]
+    kit = folder / "kit_cells.spice"
+    write_kit_cells(kit)
+    includes = [corner["header"], corner["netlist"], kit]
+    top = includes + [ROOT / "spice/toltap.spice"]
+
+    # fit the unit device
+    write_deck(ROOT / "benches/model_unit.sp", folder / "unit.sp", includes)
+    run_spice(folder / "unit.sp", folder)
+    device, window_threshold = unit_device(folder, corner)
+
+    # read the string and the comparator
+    write_deck(ROOT / "benches/model_string.sp", folder / "string.sp", includes)
+    run_spice(folder / "string.sp", folder)
+    gate_level, levels = string_levels(folder)
+
+    # fit k on the top level
+    write_deck(ROOT / "benches/model_transfer.sp", folder / "transfer.sp", top)
+    run_spice(folder / "transfer.sp", folder)
+    transfer = read_wrdata(folder / "transfer_sweep.txt")
+    k = model.fit_chain_ratio(column(transfer, "v-sweep"), column(transfer, "v(tap3)"), device, levels[72])
+
+    # convert on transistors
+    rtl = folder / "toltap_sar.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-o", str(rtl),
+                            str(ROOT / "rtl/toltap_sar.sv")], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"Icarus build of the sequencer failed: {build.stderr.strip()}")
+    # Name the image relative to the run folder, because ngspice lowers the case of model
+    # parameters and the corner's folder name has capitals.
+    write_deck(ROOT / "benches/conversion.sp", folder / "conversion.sp", includes,
+               {"$ROOT/build/rtl/toltap_sar.vvp": rtl.name})
+    run_spice(folder / "conversion.sp", folder)
+    transistor = conversion_figures(read_values(folder / "conversion_result.txt", []),
+                                    read_wrdata(folder / "conversion_wave.txt"), corner["vdd"],
+                                    corner["vref"], read_knee(KNEE_FILE))
+
+    # fit C and the start value on the bracketing codes
+    c1 = int(transistor["c1"])
+    slots = sequence(c1)
+    write_sequence(folder / "sequence.spice", slots, corner["vdd"])
+    write_deck(ROOT / "benches/model_charging.sp", folder / "charging.sp", top)
+    run_spice(folder / "charging.sp", folder)
+    trials = charging_trials(folder, slots, c1)
+    params = {
+        "vref": corner["vref"],
+        "gate_level": gate_level,
+        "level24": levels[24],
+        "level72": levels[72],
+        "threshold": device["threshold"],
+        "slope_factor": device["slope_factor"],
+        "thermal_voltage": corner["thermal_voltage"],
+        "specific_current": device["specific_current"],
+        "s4": float(M4_UNITS),
+        "seq": k * M4_UNITS / (1 - k),
+        "offset24": 0.0,
+        "offset72": 0.0,
+        "tau_gate": gate_time_constant(folder, gate_level),
+        "step": 0.5e-9,
+    }
+    params.update(model.fit_tap_charging(trials, params))
+
+    # Take the lower trip point in place, because tap3 still rises there and the comparator's
+    # preamp lags it, and the upper one on the comparator alone, where tap3 has settled.
+    slopes = {24: measured_slope(trials), 72: model_slope(params, levels[72])}
+    offsets = {24: lower_trip(folder, includes, slots, c1, corner["vdd"]),
+               72: upper_trip(folder, includes, levels[72], slopes[72], params["tap_capacitance"])}
+    params["offset24"] = offsets[24]
+    params["offset72"] = offsets[72]
+    params_path = folder / "model_params.txt"
+    model.write_params(params_path, params)
+
+    # run the model and compare
+    logic = run_logic(folder, params_path)
+    eta = model.model_eta(k, device, window_threshold + WINDOW_OFFSET_V, corner["vref"])
+    result = {
+        "vt_code_error": logic["vt_code"] - transistor["vt_code"],
+        "model_vt_code": logic["vt_code"],
+        "transistor_vt_code": transistor["vt_code"],
+        "model_c1": logic["c1"],
+        "transistor_c1": c1,
+        "model_c2": logic["c2"],
+        "transistor_c2": transistor["c2"],
+        "eta": eta,
+    }
+    for name, slot, trial in zip(("c1", "c1p1"), bracketing_slots(slots, c1), trials):
+        key = f"tap3_strobe_{name}_mv"
+        if key in transistor:
+            result[f"transistor_{key}"] = transistor[key]
+        result[f"model_{key}"] = model_strobe(params, slots, slot) * 1e3
+        result[f"charging_{key}"] = trial["tap3_at_strobe"] * 1e3
+    result.update({
+        "threshold_v": device["threshold"],
+        "window_threshold_v": window_threshold,
+        "slope_factor": device["slope_factor"],
+        "specific_current_na": device["specific_current"] * 1e9,
+        "chain_ratio": k,
+        "tap_capacitance_ff": params["tap_capacitance"] * 1e15,
+        "tap_start_mv": params["tap_start"] * 1e3,
+        "tau_gate_ns": params["tau_gate"] * 1e9,
+        "offset24_mv": offsets[24] * 1e3,
+        "offset72_mv": offsets[72] * 1e3,
+        "slope24_mv_per_ns": slopes[24] * 1e-6,
+        "slope72_mv_per_ns": slopes[72] * 1e-6,
+        "level24_mv": levels[24] * 1e3,
+        "level72_mv": levels[72] * 1e3,
+        "transistor_vt_error_mv": transistor["vt_error_mv"],
+    })
+    return result
+
+
+def main():
+    try:
+        corner = environment()
+        corner["thermal_voltage"] = thermal_voltage(corner["temperature"])
+        result = bench(corner)
+    except (BenchError, TableError, FitError, ValueError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

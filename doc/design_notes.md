@@ -285,3 +285,59 @@ of rst_n, so every register stayed unknown and the calibration never started. Th
 bench now asserts reset at 10 ns, as a tester does, and the sequencer testbench starts reset from
 an unknown level. The conversion's post script fails if the tap reset is not low during the
 reference staircase, which catches unknown outputs driven to mid-rail.
+
+## Real-number model
+
+### Fitted slope of the model low at ff
+The model's η follows from k and the unit device's F. With the device fitted in ln I from
+VT − 0.3 V to VT + 0.35 V and k fitted on tap3 between 50 and 450 mV, the model's η was 0.711,
+0.745 and 0.664 at tt, ss and ff against the transistors' 0.733, 0.744 and 0.704, because that
+fit's n·UT gives the model a knee that reaches too far into the window at 125 C. Fitting from
+VT − 0.1 V to VT + 0.45 V, the span of overdrive that M4 and the chain see over the window, gave
+the smallest departure of the model's DC tap3 from the transistors' over the window (1.0 to
+1.8 mV rms, against 0.5 to 10 mV), and an η within 0.006 of the transistors' at every corner.
+k is taken where the DC sweep crosses level 72, so that c2 agrees whatever the shape of the
+transfer away from it. A mobility term in F was tried on the same sweeps and moved η the wrong
+way at tt and ss (0.754 and 0.763).
+
+### Comparator trip point on a rising tap
+With the comparator's offset from its own bench (0.04 mV at tt, a static input behind 50 kΩ), the
+model put c1 one code low at tt, since the transistors kept code 111 below the level with tap3 at
+113.4 mV, 1.1 mV above it. tap3 still rises at 0.17 to 0.24 mV/ns at the strobe of the lower
+crossing, and the preamp lags it. The model bench now takes each trip point with the tap ramping
+at its own slope through the strobe, on the fitted capacitance at high impedance, and reads tap
+less level 0.5 ns before the strobe, as the conversion reads tap3. That gives about 1 mV at the
+lower level and nothing at the upper one, where the tap has settled. A ramp behind 50 kΩ with no
+capacitance gave 3.0 mV at tt and 3.9 mV at ff, which put c1 one code high at ff.
+
+### Fitted capacitance of tap3
+The fitted C is 0.68 to 0.71 pF, against the 0.45 to 0.49 pF that the plan counted. M4's gate to
+source capacitance (102 units of 0.5 by 2.5 um, 128 um2 of gate) hangs on tap3, and its other
+plate, the gate, is held by the DAC, so tap3 charges it too. A test runs the charging transient at tt on
+the schematic with and without Cwell_m4 and checks that the fitted C falls by that capacitor.
+
+### Charging run against the conversion
+The charging run reads tap3 at the strobe 0.3 mV above the conversion at the same codes and
+history when it steps at 1 ns, and matches the conversion's own 5 ns step within 0.3 mV. It now
+steps as the conversion does. It also starts with the gate at full scale and the tap released,
+as the conversion leaves them, although that moved no figure.
+
+### Transfer sweep under the simulator's compatibility mode
+signoff runs ngspice with the HSPICE compatibility mode, under which every point of a DC sweep
+of the top level starts a gmin-stepping search, as the linearity bench showed before. The model
+bench's transfer sweep took 3 minutes at 5 mV steps. It now runs from 0.4 V in 10 mV steps, since
+k needs only the crossing of level 72.
+
+### Co-simulation image path lowered
+ngspice lowers the case of a model's parameters, so the d_cosim image named by its absolute path
+in a run folder such as tt_027C_1v80 was not found. The model bench names it relative to the run
+folder.
+
+## Logic and flow
+
+### Logic power over its allowance
+The routed sequencer draws 36.4 uW at the typical corner (switching activity 0.1), against the 30
+uW allowance. The 48 flip-flops' clock pins alone draw 19.4 uW, and a tree of clkbuf_16 added
+15.6 uW, which clkbuf_4 cut to 9 uW. The power row now adds the flow's figure, and the sensor
+stays at about 100 uW. Gating the clock of the 26 result registers, which load once a
+calibration, is the next step if the allowance is to hold.
