@@ -8,7 +8,7 @@ CORNER ?= tt_027C_1v80
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := toltap_atten toltap_comparator
 
-.PHONY: all deps rtl generated layout layout-png plots demo test unit signoff pending gmid knee crossings \
+.PHONY: all deps rtl generated layout plots demo test unit signoff pending gmid knee crossings \
 	model-threshold model-crossing logic flow clean
 
 all: rtl layout
@@ -34,11 +34,7 @@ build/layout/toltap_comparator.gds: layout/toltap_comparator.tcl
 	mkdir -p build/layout
 	$(MAGIC) layout/toltap_comparator.tcl
 
-# picture the drawn blocks for the documents
-layout-png: layout
-	for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png; done
-
-# draw the datasheet's plots from the last whole sign-off run
+# draw the datasheet's plots and layout pictures from the last whole sign-off run
 plots: deps layout
 	$(PYTHON) -m tools.datasheet_plots --spec build/signoff/toltap/spec
 

@@ -8,7 +8,9 @@ Rref vref_source vref 100
 * The top level's copy holds a source in front of the comparator's tap input, and a search
 * on that source finds where the comparator turns at the c1 trial, with tap3 charging, the
 * level and every load as they are in the conversion. Code, reset and strobe run the preamble,
-* the trial before c1 and c1.
+* the trial before c1 and c1. The source steps only when the c1 trial starts at 900 ns, because
+* the comparator's last decision moves its next trip point by up to 2 mV, and the trial before
+* must decide as it does in the conversion.
 .include sequence_situ.spice
 .include toltap_probe.spice
 Vlow low 0 0
@@ -28,14 +30,14 @@ let step = 0
 let trip = 0
 
 * check that the bounds decide opposite ways
-alter v.xtop.vprobe dc = 16m
+alter @v.xtop.vprobe[pwl] = [ 0 0 900n 0 901n 16m ]
 tran 5n 1.2u
 meas tran decision_high find v(cmp) at=1.19u > /dev/null
 if decision_high < half
   echo "error: no high decision at +16 mV"
   quit
 end
-alter v.xtop.vprobe dc = -16m
+alter @v.xtop.vprobe[pwl] = [ 0 0 900n 0 901n -16m ]
 tran 5n 1.2u
 meas tran decision_low find v(cmp) at=1.19u > /dev/null
 if decision_low > half
@@ -46,7 +48,7 @@ end
 * halve the interval, reading tap less level 0.5 ns before the strobe
 while step < 10
   let middle = (low + high) / 2
-  alter v.xtop.vprobe dc = $&middle
+  alter @v.xtop.vprobe[pwl] = [ 0 0 900n 0 901n $&middle ]
   tran 5n 1.2u
   meas tran decision find v(cmp) at=1.19u > /dev/null
   meas tran tap_value find v(tap3) at=1.1500u > /dev/null

@@ -93,17 +93,18 @@ list in ``signoff/pending``.
      - The power row judged only the transistors, while the logic runs in d_cosim and draws no
        supply current. Analog blocks at 190 uW and logic at 30 uW would pass at 220 uW.
      - medium
-     - The conversion bench adds the logic's 30 uW allowance to power_uw until the flow
-       reports the routed logic's power, which will then replace it.
-     - conversion power_uw and its test
+     - The conversion bench adds the larger of the logic's 30 uW allowance and the routed
+       logic's power from the flow (36.4 uW at the typical corner) to power_uw.
+     - conversion power_uw and its test, flow bench logic_power_uw
 
 Review after the first build
 ----------------------------
 
 The first whole-circuit build was read again with its netlists, benches, pending list and the
 waveforms of its typical-corner conversion, and the remaining plan (η, layout, model, logic
-bench and flow) was worked through by hand. Findings 14 to 17 concern parts that are built
-later, so they name the pending line that holds them until then.
+bench and flow) was worked through by hand. Findings 14 to 17 concern parts that were built
+later, with the model, and finding 18 was found in the model's first runs against the
+transistors.
 
 .. list-table::
    :header-rows: 1
@@ -141,31 +142,53 @@ later, so they name the pending line that holds them until then.
        0 V, where the reset switch leaves it near −40 mV at ff, reads 2.2 mV high.
      - high
      - The model starts tap3 at the block transient's value 1 ns after release, and fits C
-       and that value in the logic's own sequence at the codes that bracket level 24. Open
-       until the model is built.
-     - pending ``toltap:spec:model_agreement`` and ``model``
+       and that value in the logic's own sequence at the codes that bracket level 24, with
+       the search's whole history before them.
+     - model bench at every corner (model_agreement row, model and transistor tap3 at the
+       c1 and c1 + 1 strobes), ``make model-crossing`` at ff
    * - 15
      - Fitting tap3's capacitance on the leaf cells misses the p-well junction and wire load
        (about 170 fF of 450 to 490 fF) that live in the top level. The model's tap then reads
        14 to 19 mV high and the VT code is 9 to 12 codes off.
      - high
      - The capacitance transient runs on the top level, as the conversion does, and a unit
-       test removes Cwell_m4 and expects the fitted C to fall by about 160 fF. Open until the
-       model is built.
-     - pending ``model``
+       test removes Cwell_m4 (115 fF, the part that extraction leaves out) and expects the
+       fitted C to fall by that value within 25%.
+     - model bench tap_capacitance_ff, test of the fitted C with and without Cwell_m4
    * - 16
      - A slip such as a missing well half of M4 moves the model and the transistors alike,
        so the agreement row alone cannot catch a circuit fault aimed at the model.
      - medium
      - The model bench prints its fitted η, with a project row of 0.70 to 0.75, and the model
-       fault is aimed at that row. Open until the model is built.
-     - pending ``fault_model``
+       fault (the attenuator's tap1 port on vss in the top level, which shorts M1) is aimed at
+       that row.
+     - model_eta row, fault atten_tap1_on_vss
    * - 17
      - The model's gate settles first-order. After the step from code 0 to 128 the gate is
        still 60 mV low at release at ss, so a reference search without the trial history
        expects 127 where the logic finds 128, for a crossing at 127.5.
      - medium
      - The logic bench's reference search carries the previous trial's gate state, and its
-       table holds crossings half a code below codes 128 and 64. Open until the logic bench
-       is built.
-     - pending ``logic_bench``
+       table holds crossings half a code below codes 128 and 64 at both levels and every
+       corner.
+     - logic bench (logic_bench_failures row), fault tap_reset_released_on_rising_edge
+   * - 18
+     - The plan takes the model's comparator offset from the comparator's trip points. Taken
+       on the comparator alone with a static input, the offset is 0.04 mV at tt, but in the
+       conversion tap3 still rises at 0.17 mV/ns at the c1 strobe and the preamp lags it, so
+       the comparator kept code 111 below the level with tap3 1.1 mV above it. The model then
+       found c1 one code low, 3 VT codes off.
+     - high
+     - The model bench finds the lower trip point in place, on a copy of the top level with a
+       source in front of the comparator's tap input, at the c1 trial after the trial before
+       it. The upper trip point, where tap3 has settled, is taken on the comparator alone.
+     - model bench offset24_mv and the model_agreement row at every corner
+   * - 19
+     - Moving the lower crossing at ff across one code in 0.1-code steps, the model and the
+       transistors disagree on c1 at 5 of 11 steps. In place at the c1 trial the comparator's
+       decision is not monotonic in tap3 within about 2 mV above the level, so no single
+       offset stands for it there.
+     - medium
+     - None yet. A capacitor of 200 fF on the level node, against its 4.2 mV kick at the
+       strobe, did not remove the band. Open, with the scan in the design notes.
+     - ``make model-crossing`` (doc/model_crossing.md), pending ``model_crossing``

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tests.test_model import GARBLED_LINES
 from tools.model import (CODES, SCALAR_NAMES, charge_rate, current_function, default_params, read_params,
                          settled_gate, tap_at, write_params)
 
@@ -128,21 +129,6 @@ def test_load_sets_every_variable(image, tmp_path):
     assert found["threshold"] != default_params()["threshold"]
 
 
-GARBLED_LINES = [
-    "threshold = abc",
-    "threshold 0.5",
-    "threshold =",
-    "= 0.5",
-    "threshold = nan",
-    "threshold = inf",
-    "threshold = 0.5 V",
-    "threshold = 1_0",
-    "thres hold = 0.5",
-    "bogus = 0.5",
-    "gate_256 = 0.1",
-    "gate_07 = 0.1",
-    "step = 2e-9",
-]
 
 
 def assert_fatal(result):

@@ -24,7 +24,8 @@ UNIT_DRAIN_V = 0.05
 SAMPLES = 8
 SIZE = (6.0, 3.6)
 DPI = 110
-DRAWN = ("toltap_atten", "toltap_comparator")
+# picture widths in pixels, the comparator narrower because it stands upright
+DRAWN = {"toltap_atten": 1200, "toltap_comparator": 640}
 
 
 def progress(text):
@@ -118,12 +119,12 @@ def conversion(spec, output, corner="tt_027C_1v80"):
 def layouts(folder):
     """Pictures of the drawn blocks, through KLayout's Python."""
     python = os.environ.get("PYTHON_EXE", "python3")
-    for cell in DRAWN:
+    for cell, width in DRAWN.items():
         layout = ROOT / "build/layout" / f"{cell}.gds"
         if not layout.is_file():
             raise TableError(f"{layout}: no such file, run make layout first")
-        subprocess.run([python, str(ROOT / "tools/layout_png.py"), str(layout), str(folder / f"{cell}_layout.png")],
-                       check=True)
+        subprocess.run([python, str(ROOT / "tools/layout_png.py"), str(layout), str(folder / f"{cell}_layout.png"),
+                        "--width", str(width)], check=True)
 
 
 def main(argv=None):

@@ -26,13 +26,12 @@ CODES = 256
 LEVELS = (24, 72)
 FIRST_TRIAL = 128
 
-# The conversion leaves the gate at full scale with the tap released before reset is let go,
-# which charges tap1 and tap2, and the chain holds that charge through the lower trials. The
-# charging run starts the same way, with the tap released at code 255 and then at code 0.
+# Start the charging run as the conversion leaves the core before reset is let go, with the tap
+# released at full scale and then at code 0.
 PREAMBLE = (255, 0)
 GATE_SLOT = len(PREAMBLE)
 COMPARATOR_LINE = "Xcomparator vdd vss tap3 level strobe out toltap_comparator"
-PROBED_LINE = "Xcomparator vdd vss tap3_probe level strobe out toltap_comparator\nVprobe tap3_probe tap3 dc 0"
+PROBED_LINE = "Xcomparator vdd vss tap3_probe level strobe out toltap_comparator\nVprobe tap3_probe tap3 pwl(0 0 1n 0)"
 M4_UNITS = 102
 
 # Sequencer timing of one bit
@@ -41,7 +40,6 @@ SLOT_S = 3 * PERIOD_S
 RELEASE_S = 50e-9
 STROBE_S = 250e-9
 EDGE_S = 1e-9
-START_SAMPLE_S = 1e-9
 SAMPLE_BEFORE_STROBE_S = 0.5e-9
 SLOPE_SPAN_S = 10e-9
 
@@ -312,6 +310,7 @@ def run_logic(folder, params_path):
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise BenchError(f"{tool} is not installed")
+    folder = Path(folder).resolve()
     image = folder / "model_calibration.vvp"
     sources = [ROOT / "rtl/toltap_sar.sv", ROOT / "rtl/toltap_model.sv", ROOT / "benches/model_calibration.sv"]
     progress("building the sequencer and the model in Icarus")

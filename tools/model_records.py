@@ -12,7 +12,7 @@ import numpy as np
 
 from tools import model
 from tools.crossings import figures
-from tools.model_bench import BenchError, parse_calibration, run_logic
+from tools.model_bench import BenchError, run_logic
 
 CONFIG = "signoff/toltap.toml"
 CORNERS = ("tt_027C_1v80", "ss_n40C_1v71", "ff_125C_1v89")
@@ -21,22 +21,24 @@ OUTPUT = Path("build/model_records")
 DOC = Path("doc")
 TITLES = {
     "threshold": ("# VT code against a threshold shift on the model\n\n"
-                  "Written by `make model-threshold` (tools/model_records.py). Each corner's parameters "
-                  "are those that the model bench fitted on the extracted core at that corner, and only "
-                  "the model's threshold is moved. An ideal sensor moves its VT code by the shift in "
+                  "Written by `make model-threshold` (tools/model_records.py) after a whole "
+                  "`signoff run signoff/toltap.toml`. Each corner's parameters are those that the model "
+                  "bench of that run fitted on the extracted core at that corner, and only the model's "
+                  "threshold is moved. An ideal sensor moves its VT code by the shift in "
                   "codes of 2.34375 mV.\n"),
     "crossing": ("# Lower crossing moved across one code at ff\n\n"
                  "Written by `make model-crossing` (tools/model_records.py). The model bench runs at "
-                 "ff_125C_1v89 on the extracted core with vref stepped by 0.25 mV, which moves the "
+                 "ff_125C_1v89 on the extracted core with vref stepped by 2.2 mV, which moves the "
                  "lower crossing by about 0.1 code a step, and each run fits the model and converts on "
                  "the transistors.\n"),
 }
 LSB_V = 1.2 / 512
 SHIFTS_MV = np.arange(-60, 61, 10)
 
-# One code of c1 is about 2.5 mV of vref at ff (the gate per code and both levels scale with it)
+# The lower crossing at ff moves by about one code for 22 mV of vref, since the gate of each
+# code and both levels scale with it, so 2.2 mV steps move it by about 0.1 code.
 CROSSING_CORNER = "ff_125C_1v89"
-VREF_STEP_V = 0.25e-3
+VREF_STEP_V = 2.2e-3
 VREF_STEPS = 11
 AGREEMENT_CODES = 2
 
@@ -87,18 +89,25 @@ def crossing_steps():
     process = subprocess.run(words, capture_output=True, text=True)
     OUTPUT.mkdir(parents=True, exist_ok=True)
     (OUTPUT / "crossing.log").write_text(process.stdout + process.stderr)
-    lines = re.findall(r"^model [^:\n]+: .*$", process.stdout, re.M)
-    print(f"finished in {time.monotonic() - start:.0f} s with {len(lines)} result lines", flush=True)
+    print(f"finished in {time.monotonic() - start:.0f} s", flush=True)
+    return shlex.join(words), parse_crossing(process.stdout, VREF_STEPS)
+
+
+def parse_crossing(text, count):
+    """(vref, figures) of every model line that signoff printed, in order of vref."""
     results = []
-    for line in lines:
+    for line in re.findall(r"^model [^:\n]+: .*$", text, re.M):
         values = figures("model", line)
         setting = re.search(r"vref=([0-9.]+)", line.split(":")[0])
-        if values is None or setting is None or "vt_code_error" not in values:
+        names = ("vt_code_error", "model_c1", "transistor_c1", "model_vt_code", "transistor_vt_code")
+        if values is None or setting is None or any(name not in values for name in names):
             raise BenchError(f"unreadable result line {line!r}")
+        if any(not isinstance(values[name], float) for name in names):
+            raise BenchError(f"a figure of {line!r} is not a number")
         results.append((float(setting.group(1)), values))
-    if len(results) != VREF_STEPS:
-        raise BenchError(f"{len(results)} of {VREF_STEPS} runs gave figures, see {OUTPUT / 'crossing.log'}")
-    return shlex.join(words), sorted(results, key=lambda item: item[0])
+    if len(results) != count:
+        raise BenchError(f"{len(results)} of {count} runs gave figures")
+    return sorted(results, key=lambda item: item[0])
 
 
 def crossing_table(command, results):
@@ -140,7 +149,9 @@ def main(argv=None):
     path = DOC / f"model_{args.record}.md"
     path.write_text(TITLES[args.record] + "\n" + "\n".join(lines))
     print("\n".join(lines))
-    print(f"wrote {path}, {misses} runs outside the agreement row")
+    print(f"wrote {path}")
+    if args.record == "crossing":
+        print(f"{misses} runs outside the agreement row")
     return 0
 
 

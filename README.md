@@ -26,11 +26,12 @@ takes three cycles of the 10 MHz clock (reset and step, settle, compare), and a 
 
 The attenuator and the comparator are drawn (layout/), and every whole-circuit figure below
 simulates their extracted netlists (capacitance only), with the DAC, the mux and the kit cells as
-schematics and the top level's wire loads and well junctions. The figures come from the
-`signoff run signoff/toltap.toml` of `.ci/run` on a clean clone on this machine, with the knee
-correction at K = 31 codes, whose bench is named in the last column. The two-point rows come from
-the run before it, with K = 0, whose errors set K (doc/knee_record.csv). The real-number model does
-not exist yet, so no figure comes from it.
+schematics and the top level's wire loads and well junctions. The figures come from one
+`make signoff` on this machine at commit 952fdf6, with the knee correction at K = 31 codes, and
+the bench that made each is named in the last column. The model rows compare the real-number
+model, fitted at each corner in the model bench, with a transistor conversion in the same bench.
+The logic rows come from the Icarus logic bench around the model and from the kit's OpenROAD flow.
+doc/datasheet.md gives the same table with the plots, the pins and the timing.
 
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | Bench |
 |---|---|---|---|---|---|
@@ -41,14 +42,19 @@ not exist yet, so no figure comes from it.
 | Calibration cycles | ≤ 64 | 51.3 | 51.3 | 51.3 | conversion |
 | VT error, with K = 31 | ±20 mV | −9.8 mV | −10.3 mV | +13.9 mV | conversion |
 | VT error, 8 mismatch samples, with K = 31 | ±20 mV | −15.9 to −9.7 mV | −10.1 to −3.4 mV | +10.9 to +16.3 mV | conversion |
-| Two-point VT error, K = 0 | | −82.4 mV | −82.9 mV | −58.7 mV | conversion |
-| Two-point VT error, 8 samples, K = 0 | | −88.6 to −82.3 mV | −82.7 to −76.0 mV | −61.7 to −56.3 mV | conversion |
-| Power, with 30 uW for the logic | ≤ 200 uW | 94.3 uW | | | conversion |
+| Two-point VT error, without K | | −82.4 mV | −82.9 mV | −58.7 mV | conversion |
+| Power, with 36.4 uW of routed logic | ≤ 200 uW | 100.7 uW | | | conversion |
 | Comparator delay, ±0.5 mV | ≤ 20 ns | 2.82 ns | 4.19 ns | 2.04 ns | comparator |
 | Comparator offset, 8 samples, 0.1125 V | ±4 mV | −3.99 to +1.66 mV | −3.99 to +1.65 mV | −4.13 to +1.60 mV | comparator |
 | Comparator offset, 8 samples, 0.3375 V | ±4 mV | −4.04 to +1.66 mV | −4.04 to +1.65 mV | −4.18 to +1.60 mV | comparator |
 | DAC path resistance, codes 96 to 255 | ≤ 60 kΩ | | 41.1 kΩ | | dac_path |
 | tap3 shift from well leakage at the c1 strobe | ±0.3 mV | | | 0.098 mV | well_leakage |
+| Model VT code less the transistor VT code | ±2 codes | 0 | 0 | 0 | model |
+| Model η | 0.70 to 0.75 | 0.732 | 0.749 | 0.706 | model |
+| Logic bench failures, 55 calibrations | 0 | 0 | | | logic |
+| Outputs unknown after reset | 0 | 0 | | | logic |
+| Setup and hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 7.96 ns, 0.220 ns | | | flow |
+| Violations after detailed routing | 0 | 0 | | | flow |
 
 The drawn blocks pass DRC and LVS in their own configurations, signoff/toltap_atten.toml and
 signoff/toltap_comparator.toml, each with one row on the block alone.
@@ -81,6 +87,42 @@ zero. The recorded run gave −88.6 to −56.3 mV over 27 conversions, so K = 31
 K holds only at the 10 MHz clock, because c1 depends on the 200 ns of charging. Set K = 0 to get
 the two-point arithmetic of the specification, which stays readable as c1 and c2.
 
+## Real-number model and logic
+
+rtl/toltap_model.sv models the analog core with its ports, in real numbers that Icarus runs. The
+gate settles first-order toward the string's level, tap3 starts at its fitted value at release and
+charges as C·dV/dt = Is·S4·F(Vg − V − VT) − Is·Seq·(F(Vg − VT) − F(Vg − V − VT)) at a 0.5 ns step,
+and the comparator returns tap3 − level > Vos at the strobe. The model bench (tools/model_bench.py)
+fits it at each corner on block runs of the netlists that sign-off supplies: VT, n and Is on a
+unit device, k where the top level's DC transfer crosses level 72, C and tap3's start on a
+transient of the top level that replays the conversion's search 1, the lower trip point in place
+at the c1 trial and the upper one on the comparator alone, and the levels on the string. It then
+runs toltap_sar with the model and a transistor conversion, and prints both VT codes, both sides'
+tap3 at the c1 and c1 + 1 strobes, and the fitted figures, among them the model's η.
+
+The logic bench (benches/logic_bench.sv) runs toltap_sar around the model over 55 calibrations of
+thresholds, η, offsets and string errors at each corner's fitted device figures, and compares
+vt_code, c1 and c2 with a reference search that carries the gate's state from trial to trial. The
+reset test (benches/logic_reset.sv) starts every input unknown and counts the outputs that stay
+unknown. flow/run.py takes toltap_sar through the kit's stock OpenROAD flow on sky130_fd_sc_hd,
+timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate, and reports the logic's power at the
+typical corner.
+
+Four planted faults are patches under tests/faults/ that signoff applies to a copy:
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| preamp inputs swapped | signoff/toltap_comparator.toml | LVS |
+| M3's well taps on vss | signoff/toltap_atten.toml | LVS |
+| the attenuator's tap1 port on vss in the top level, which shorts M1 | signoff/toltap.toml | model η row (0.672 at ff) |
+| tap_rst released on the rising edge | signoff/toltap.toml | logic bench (49 failures) |
+
+`make model-threshold` and `make model-crossing` write the model's long records to
+doc/model_threshold.md and doc/model_crossing.md, and `make plots` draws the datasheet's plots
+from the last whole sign-off run. The crossing record at ff misses ±2 codes at 5 of 11 steps,
+because in place the comparator's decision at the c1 trial is not monotonic within about 2 mV
+above the level. This stays open in `signoff/pending`.
+
 ## Quick start
 
 Two commands set up and check a fresh machine, from the project's root:
@@ -95,10 +137,11 @@ Two commands set up and check a fresh machine, from the project's root:
 | Tool | Use |
 |---|---|
 | ngspice 45 with d_cosim and Icarus's libvvp | every bench |
-| Icarus Verilog 13 | the sequencer, in its testbench and inside the conversion bench |
+| Icarus Verilog 13 | the sequencer and the real-number model, in their testbenches, the logic bench and inside the conversion bench |
+| OpenROAD-flow-scripts under $FLOW_HOME, with Yosys and OpenROAD | the sequencer's synthesis, placement and routing (flow/) |
 | Magic 8.3 with the kit's magicrc, Netgen and KLayout | the layouts, and signoff's DRC, LVS and extraction |
 | signoff | the project's sign-off, which runs every bench at its corners and judges every row |
-| Python 3 with numpy and pytest | the benches' post scripts and the unit tests |
+| Python 3 with numpy, pytest and matplotlib | the benches' post scripts, the model's fits, the unit tests and the datasheet's plots |
 | the SKY130 PDK under $PDK_ROOT | device models, sky130_fd_sc_hd cells and Magic's device generators |
 
 The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -112,17 +155,19 @@ One thread a run. The figures are CPU seconds at the typical corner, measured wi
 | Bench | CPU time | Runs in `signoff run signoff/toltap.toml` |
 |---|---|---|
 | conversion (one whole calibration with its reference line) | 158 s | 27 (3 corners and 8 mismatch samples at each) |
+| model (block runs, fits, a model calibration and a transistor conversion) | 376 s, the mean of the three corners | 3, and 3 more for the model fault |
 | settling | 99 s | 3 |
 | linearity | 118 s | 3 |
 | dac_path | 42 s | 1 |
 | comparator | 10 s | 3, and 24 mismatch samples |
 | well_leakage | 5 s | 1 |
+| flow (synthesis, placement, routing and the corner reports, on 2 cores) | 131 s | 1 |
+| logic (logic bench and reset test) | 25 s | 1, and 1 more for the logic fault |
 
-These are the drawn design's figures, with the extracted attenuator and comparator. `.ci/run` on a
-clean clone, with the unit tests, the layouts and `signoff run` on all three configurations with
-their planted faults, took 14.9 minutes of wall time and 111 CPU minutes on 8 cores, of which the
-two configurations of the drawn blocks took under a minute each. On a 2-core machine expect about
-60 minutes.
+These are the drawn design's figures, with the extracted attenuator and comparator. `make signoff`
+on all three configurations with their planted faults took 27.0 minutes of wall time and 141 CPU
+minutes on 8 cores, of which the two configurations of the drawn blocks took under a minute each,
+and the unit tests take about 2 minutes more. On a 2-core machine expect about 80 minutes.
 A conversion must take at most 3 CPU minutes, and the first one that ran took 386 s before its
 clock edges and reference sweep were shortened (see doc/design_notes.md).
 
@@ -132,9 +177,10 @@ clock edges and reference sweep were shortened (see doc/design_notes.md).
 |---|---|
 | spice/ | one subcircuit a block, and toltap.spice, the top level with wire loads |
 | layout/ | the Magic scripts that draw the attenuator and the comparator into build/layout/ |
-| rtl/ | the sequencer |
-| benches/ | the ngspice decks |
+| rtl/ | the sequencer, its knee correction and the real-number model |
+| benches/ | the ngspice decks, the logic bench and reset test, and the model's calibration testbench |
+| flow/ | the OpenROAD flow's configuration and constraints for the sequencer, and the script that runs it |
 | tools/ | sizing, gm/ID tables, netlist and deck writers, and the benches' post scripts |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
 | tests/ | unit tests, the sequencer testbench, cases and planted faults |
-| doc/ | design review, design notes, crossing runs, the knee record and the layout pictures |
+| doc/ | the datasheet with its plots, design review, design notes, crossing runs, the model's long records and the knee record |

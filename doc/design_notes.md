@@ -310,6 +310,20 @@ less level 0.5 ns before the strobe, as the conversion reads tap3. That gives ab
 lower level and nothing at the upper one, where the tap has settled. A ramp behind 50 kΩ with no
 capacitance gave 3.0 mV at tt and 3.9 mV at ff, which put c1 one code high at ff.
 
+### Comparator decisions at the c1 trial not monotonic
+`make model-crossing` moves the lower crossing at ff across one code in 0.1-code steps of vref. The
+model and the transistors disagree on c1, by one code and so 3 VT codes, at 5 of the 11 steps
+(doc/model_crossing.md). The in-place trip point that the model bench finds moves from 0.22 to
+2.29 mV between these steps. A scan of the probe source at the c1 trial at ff and vref 1.2 V showed
+why: with tap3 less level 0.4 mV above the level the comparator decided high, from 0.8 to 2.0 mV it
+decided low, and from 2.5 mV it decided high again. With a 0.5 ns time step instead of the
+conversion's 5 ns the band moved (high from 0.2 to 1.9 mV, low at 2.3 mV) but stayed. At the
+strobe the level node kicks up by 4.2 mV and tap3 by 1.7 mV, and 200 fF more on the level node
+left the band where it was. No single offset then stands for the comparator within about 2 mV at
+the lower crossing, so the model can follow the transistors' c1 only where their tap3 lies outside
+that band. The model_agreement row holds at the three sign-off corners (0 codes), and this band is
+the next thing to find and remove, in the comparator or in the conversion's time step.
+
 ### Fitted capacitance of tap3
 The fitted C is 0.68 to 0.71 pF, against the 0.45 to 0.49 pF that the plan counted. M4's gate to
 source capacitance (102 units of 0.5 by 2.5 um, 128 um2 of gate) hangs on tap3, and its other
@@ -341,3 +355,11 @@ uW allowance. The 48 flip-flops' clock pins alone draw 19.4 uW, and a tree of cl
 15.6 uW, which clkbuf_4 cut to 9 uW. The power row now adds the flow's figure, and the sensor
 stays at about 100 uW. Gating the clock of the 26 result registers, which load once a
 calibration, is the next step if the allowance is to hold.
+
+### Logic bench at the fitted device figures
+The logic bench first ran at stimulus values of its own (0.45 to 0.49 pF on tap3, the first
+build's thresholds). Its corners now carry the model bench's fitted figures, rounded, with the
+gate's time constant at 21.7 ns everywhere, so that every search starts with the gate still
+settling at release. At these values the gate's history moves the expected codes of 5 of the 16
+crossing entries, and the planted slip of the tap reset's release edge gives 49 failures in 55
+calibrations.
