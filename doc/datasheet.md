@@ -118,7 +118,8 @@ and from the kit's OpenROAD flow in the same run.
 | Violations after detailed routing | 0 | 0 | | | routed logic | flow |
 
 The specification's stretch rows (nonlinearity 0.5%, VT error ±10 mV) are printed and gate
-nothing. The VT error meets ±10 mV at no corner.
+nothing. The VT error meets ±10 mV only at the typical corner (−9.8 mV), and the nonlinearity
+meets 0.5% at none.
 
 ### Rows not met
 
