@@ -181,7 +181,7 @@ transistors.
      - high
      - The model bench finds the lower trip point in place, on a copy of the top level with a
        source in front of the comparator's tap input, at the c1 trial after the trial before
-       it. The upper trip point, where tap3 has settled, is taken on the comparator alone.
+       it. The upper trip point, where tap3 has settled, comes from the comparator's own bench.
      - model bench offset24_mv and the model_agreement row at every corner
    * - 19
      - Moving the lower crossing at ff across one code in 0.1-code steps, the model and the

@@ -72,19 +72,13 @@ def test_trip_point():
             model_bench.trip_point(text)
 
 
-def ramp_trial(slope, strobe=250e-9):
-    time = np.linspace(0, 300e-9, 601)
-    return {"time": time, "tap3": 0.1 + slope * (time - strobe), "strobe_time": strobe}
-
-
-def test_measured_slope():
-    print("taking the slope of a tap ramping at 0.17 and 0.34 mV/ns")
-    slope = model_bench.measured_slope([ramp_trial(0.17e6)])
-    assert slope == pytest.approx(0.17e6, rel=1e-6)
-    both = model_bench.measured_slope([ramp_trial(0.17e6), ramp_trial(0.34e6)])
-    assert both == pytest.approx(0.255e6, rel=1e-6)
-    falling = model_bench.measured_slope([ramp_trial(-0.17e6)])
-    assert falling == pytest.approx(-0.17e6, rel=1e-6)
+def test_upper_offset():
+    print("reading the comparator bench's upper offset, and failing on a missing or garbled one")
+    log = "delay_ns = 2.8\noffset_mv = 0.039\noffset_upper_mv = -0.0547\n"
+    assert model_bench.upper_offset(log) == pytest.approx(-0.0547e-3)
+    for text in ("offset_mv = 0.039\n", "offset_upper_mv = nan\n", "offset_upper_mv = 1\noffset_upper_mv = 2\n"):
+        with pytest.raises((TableError, ValueError)):
+            model_bench.upper_offset(text)
 
 
 def test_sequence_follows_the_search():

@@ -41,7 +41,6 @@ RELEASE_S = 50e-9
 STROBE_S = 250e-9
 EDGE_S = 1e-9
 SAMPLE_BEFORE_STROBE_S = 0.5e-9
-SLOPE_SPAN_S = 10e-9
 
 # Run limits, in seconds of wall time for one single-threaded run
 SPICE_LIMIT_S = 1800
@@ -182,28 +181,6 @@ def trip_point(log):
     return value
 
 
-def measured_slope(trials):
-    """Mean rise of tap3 over the last 10 ns before the strobe of the bracketing trials."""
-    slopes = []
-    for trial in trials:
-        end = trial["strobe_time"] - SAMPLE_BEFORE_STROBE_S
-        begin = end - SLOPE_SPAN_S
-        taps = np.interp([begin, end], trial["time"], trial["tap3"])
-        slopes.append((taps[1] - taps[0]) / SLOPE_SPAN_S)
-    return float(np.mean(slopes))
-
-
-def model_slope(params, level):
-    """The model's tap3 slope at the strobe of the first code whose settled strobe value
-    reaches the level."""
-    for code in range(CODES):
-        gate = params["gate_level"][code]
-        tap = model.tap_at(gate, code, RELEASE_S, STROBE_S, params)
-        if tap >= level:
-            return float(model.charge_rate(gate, tap, params))
-    raise BenchError(f"the model's tap never reaches {level * 1e3:.1f} mV")
-
-
 def write_probe_top(path):
     """Copy of the top level with a source in front of the comparator's tap input."""
     text = (ROOT / "spice/toltap.spice").read_text()
@@ -221,13 +198,21 @@ def lower_trip(folder, includes, slots, c1, vdd):
     return trip_point(run_spice(folder / "situ.sp", folder))
 
 
-def upper_trip(folder, includes, level, slope, capacitance):
-    """Trip point at level 72 on the comparator alone, the tap ramping at its slope."""
-    deck = folder / "trip72.sp"
-    write_deck(ROOT / "benches/model_trip.sp", deck, includes,
-               {".param level=0.1125 slope=0 ctap=1p": f".param level={level:.9g} "
-                f"slope={slope:.6g} ctap={capacitance:.6g}"})
-    return trip_point(run_spice(deck, folder))
+def upper_trip(folder, includes):
+    """Trip point at level 72 from the comparator's own bench, where tap3 has settled."""
+    write_deck(ROOT / "benches/comparator.sp", folder / "comparator.sp", includes)
+    return upper_offset(run_spice(folder / "comparator.sp", folder))
+
+
+def upper_offset(log):
+    """Offset at the upper level that the comparator's bench printed, in volts."""
+    found = re.findall(r"^offset_upper_mv = (\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise TableError(f"comparator run printed {len(found)} upper offsets")
+    value = float(found[0]) * 1e-3
+    if not np.isfinite(value):
+        raise TableError("upper offset is not finite")
+    return value
 
 
 def sequence(c1):
@@ -285,7 +270,6 @@ def charging_trials(folder, slots, c1):
             "gate": column(wave, "v(gate)")[inside],
             "tap3": column(wave, "v(tap3)")[inside],
             "code": slots[slot],
-            "previous": slots[slot - 1],
             "step_time": start,
             "release_time": start + RELEASE_S + EDGE_S / 2,
             "strobe_time": start + STROBE_S + EDGE_S / 2,
@@ -415,10 +399,8 @@ def bench(corner):
     params.update(model.fit_tap_charging(trials, params))
 
     # Take the lower trip point in place, because tap3 still rises there and the comparator's
-    # preamp lags it, and the upper one on the comparator alone, where tap3 has settled.
-    slopes = {24: measured_slope(trials), 72: model_slope(params, levels[72])}
-    offsets = {24: lower_trip(folder, includes, slots, c1, corner["vdd"]),
-               72: upper_trip(folder, includes, levels[72], slopes[72], params["tap_capacitance"])}
+    # preamp lags it, and the upper one from the comparator's own bench, where tap3 has settled.
+    offsets = {24: lower_trip(folder, includes, slots, c1, corner["vdd"]), 72: upper_trip(folder, includes)}
     params["offset24"] = offsets[24]
     params["offset72"] = offsets[72]
     params_path = folder / "model_params.txt"
@@ -454,8 +436,6 @@ def bench(corner):
         "tau_gate_ns": params["tau_gate"] * 1e9,
         "offset24_mv": offsets[24] * 1e3,
         "offset72_mv": offsets[72] * 1e3,
-        "slope24_mv_per_ns": slopes[24] * 1e-6,
-        "slope72_mv_per_ns": slopes[72] * 1e-6,
         "level24_mv": levels[24] * 1e3,
         "level72_mv": levels[72] * 1e3,
         "transistor_vt_error_mv": transistor["vt_error_mv"],

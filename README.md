@@ -26,35 +26,36 @@ takes three cycles of the 10 MHz clock (reset and step, settle, compare), and a 
 
 The attenuator and the comparator are drawn (layout/), and every whole-circuit figure below
 simulates their extracted netlists (capacitance only), with the DAC, the mux and the kit cells as
-schematics and the top level's wire loads and well junctions. The figures come from one
+schematics and the top level's wire loads and well junctions, and the Source column says which
+netlist or model made each figure. The figures come from one
 `make signoff` on this machine at commit 952fdf6, with the knee correction at K = 31 codes, and
 the bench that made each is named in the last column. The model rows compare the real-number
 model, fitted at each corner in the model bench, with a transistor conversion in the same bench.
 The logic rows come from the Icarus logic bench around the model and from the kit's OpenROAD flow.
 doc/datasheet.md gives the same table with the plots, the pins and the timing.
 
-| Row | Limit | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | Bench |
-|---|---|---|---|---|---|
-| Top-tap nonlinearity | ≤ 1% | 4.04% | 3.00% | 5.39% | linearity |
-| Top-tap η | 0.70 to 0.75 | 0.732 | 0.744 | 0.704 | linearity |
-| Upper-crossing headroom | ≥ 5 codes | 67.4 | 47.8 | 94.7 | linearity |
-| Settling, gate and tap at the strobe | ≤ 1 mV | 0.012 mV | 0.083 mV | 0.122 mV | settling |
-| Calibration cycles | ≤ 64 | 51.3 | 51.3 | 51.3 | conversion |
-| VT error, with K = 31 | ±20 mV | −9.8 mV | −10.3 mV | +13.9 mV | conversion |
-| VT error, 8 mismatch samples, with K = 31 | ±20 mV | −15.9 to −9.7 mV | −10.1 to −3.4 mV | +10.9 to +16.3 mV | conversion |
-| Two-point VT error, without K | | −82.4 mV | −82.9 mV | −58.7 mV | conversion |
-| Power, with 36.4 uW of routed logic | ≤ 200 uW | 100.7 uW | | | conversion |
-| Comparator delay, ±0.5 mV | ≤ 20 ns | 2.82 ns | 4.19 ns | 2.04 ns | comparator |
-| Comparator offset, 8 samples, 0.1125 V | ±4 mV | −3.99 to +1.66 mV | −3.99 to +1.65 mV | −4.13 to +1.60 mV | comparator |
-| Comparator offset, 8 samples, 0.3375 V | ±4 mV | −4.04 to +1.66 mV | −4.04 to +1.65 mV | −4.18 to +1.60 mV | comparator |
-| DAC path resistance, codes 96 to 255 | ≤ 60 kΩ | | 41.1 kΩ | | dac_path |
-| tap3 shift from well leakage at the c1 strobe | ±0.3 mV | | | 0.098 mV | well_leakage |
-| Model VT code less the transistor VT code | ±2 codes | 0 | 0 | 0 | model |
-| Model η | 0.70 to 0.75 | 0.732 | 0.749 | 0.706 | model |
-| Logic bench failures, 55 calibrations | 0 | 0 | | | logic |
-| Outputs unknown after reset | 0 | 0 | | | logic |
-| Setup and hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 7.96 ns, 0.220 ns | | | flow |
-| Violations after detailed routing | 0 | 0 | | | flow |
+| Row | Limit | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | Source | Bench |
+|---|---|---|---|---|---|---|
+| Top-tap nonlinearity | ≤ 1% | 4.04% | 3.00% | 5.39% | extracted | linearity |
+| Top-tap η | 0.70 to 0.75 | 0.732 | 0.744 | 0.704 | extracted | linearity |
+| Upper-crossing headroom | ≥ 5 codes | 67.4 | 47.8 | 94.7 | extracted | linearity |
+| Settling, gate and tap at the strobe | ≤ 1 mV | 0.012 mV | 0.083 mV | 0.122 mV | extracted | settling |
+| Calibration cycles | ≤ 64 | 51.3 | 51.3 | 51.3 | extracted | conversion |
+| VT error, with K = 31 | ±20 mV | −9.8 mV | −10.3 mV | +13.9 mV | extracted | conversion |
+| VT error, 8 mismatch samples, with K = 31 | ±20 mV | −15.9 to −9.7 mV | −10.1 to −3.4 mV | +10.9 to +16.3 mV | extracted | conversion |
+| Two-point VT error, without K | | −82.4 mV | −82.9 mV | −58.7 mV | extracted | conversion |
+| Power, with 36.4 uW of routed logic | ≤ 200 uW | 100.7 uW | | | extracted, routed logic | conversion |
+| Comparator delay, ±0.5 mV | ≤ 20 ns | 2.82 ns | 4.19 ns | 2.04 ns | extracted | comparator |
+| Comparator offset, 8 samples, 0.1125 V | ±4 mV | −3.99 to +1.66 mV | −3.99 to +1.65 mV | −4.13 to +1.60 mV | extracted | comparator |
+| Comparator offset, 8 samples, 0.3375 V | ±4 mV | −4.04 to +1.66 mV | −4.04 to +1.65 mV | −4.18 to +1.60 mV | extracted | comparator |
+| DAC path resistance, codes 96 to 255 | ≤ 60 kΩ | | 41.1 kΩ | | schematic | dac_path |
+| tap3 shift from well leakage at the c1 strobe | ±0.3 mV | | | 0.098 mV | extracted | well_leakage |
+| Model VT code less the transistor VT code | ±2 codes | 0 | 0 | 0 | model, extracted | model |
+| Model η | 0.70 to 0.75 | 0.732 | 0.749 | 0.706 | model | model |
+| Logic bench failures, 55 calibrations | 0 | 0 | | | RTL and model | logic |
+| Outputs unknown after reset | 0 | 0 | | | RTL | logic |
+| Setup and hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 7.96 ns, 0.220 ns | | | routed logic | flow |
+| Violations after detailed routing | 0 | 0 | | | routed logic | flow |
 
 The drawn blocks pass DRC and LVS in their own configurations, signoff/toltap_atten.toml and
 signoff/toltap_comparator.toml, each with one row on the block alone.
@@ -96,7 +97,7 @@ and the comparator returns tap3 − level > Vos at the strobe. The model bench (
 fits it at each corner on block runs of the netlists that sign-off supplies: VT, n and Is on a
 unit device, k where the top level's DC transfer crosses level 72, C and tap3's start on a
 transient of the top level that replays the conversion's search 1, the lower trip point in place
-at the c1 trial and the upper one on the comparator alone, and the levels on the string. It then
+at the c1 trial and the upper one from the comparator's own bench, and the levels on the string. It then
 runs toltap_sar with the model and a transistor conversion, and prints both VT codes, both sides'
 tap3 at the c1 and c1 + 1 strobes, and the fitted figures, among them the model's η.
 

@@ -186,8 +186,10 @@ selected level. Load a corner's parameters with the plusarg +model_params=FILE, 
 the model bench writes (model_params.txt in its run folder). The model bench fits VT, n and Is on
 a unit device, k on the top level's DC transfer at level 72, C and the starting value on a
 transient of the top level in the logic's own sequence, the gate's time constant on the first
-step of a search, the lower trip point in place at the c1 trial and the upper one on the
-comparator alone, and the levels on the string.
+step of a search, the lower trip point in place at the c1 trial and the upper one from the
+comparator's own bench, and the levels on the string. The trip points in the table below come
+from `signoff sim signoff/toltap.toml model` after the upper one moved to the comparator's bench,
+on the same netlists, and every other figure from the run named above.
 
 | Figure | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
@@ -200,7 +202,7 @@ comparator alone, and the levels on the string.
 | k | 0.0194 | 0.0199 | 0.0178 |
 | C and tap3 at release | 710 fF, −48.3 mV | 730 fF, −32.9 mV | 684 fF, −37.4 mV |
 | Gate time constant | 21.5 ns | 20.7 ns | 21.7 ns |
-| Trip point at level 24 and level 72 | +1.37 mV, −0.05 mV | +0.77 mV, −0.05 mV | +1.47 mV, −0.02 mV |
+| Trip point at level 24 and level 72 | +1.37 mV, +0.04 mV | +0.77 mV, +0.04 mV | +1.47 mV, +0.05 mV |
 
 The long records of the model are in doc/model_threshold.md (VT code against a swept threshold
 shift at each corner) and doc/model_crossing.md (the lower crossing moved across one code at ff).

@@ -304,11 +304,31 @@ way at tt and ss (0.754 and 0.763).
 With the comparator's offset from its own bench (0.04 mV at tt, a static input behind 50 kΩ), the
 model put c1 one code low at tt, since the transistors kept code 111 below the level with tap3 at
 113.4 mV, 1.1 mV above it. tap3 still rises at 0.17 to 0.24 mV/ns at the strobe of the lower
-crossing, and the preamp lags it. The model bench now takes each trip point with the tap ramping
-at its own slope through the strobe, on the fitted capacitance at high impedance, and reads tap
-less level 0.5 ns before the strobe, as the conversion reads tap3. That gives about 1 mV at the
-lower level and nothing at the upper one, where the tap has settled. A ramp behind 50 kΩ with no
-capacitance gave 3.0 mV at tt and 3.9 mV at ff, which put c1 one code high at ff.
+crossing, and the preamp lags it. A ramp at that slope behind 50 kΩ gave 3.0 mV at tt and 3.9 mV
+at ff, which put c1 one code high at ff. The same ramp as a current into the fitted capacitance at
+high impedance gave 0.81 mV at tt, which put c1 one code low there again, because the strobe also
+kicks the level node by 4 mV and tap3 by 1.7 mV, which no bench of the comparator alone repeats.
+The model bench now finds the lower trip point in place: a copy of the top level holds a source
+in front of the comparator's tap input, stepped at the start of the c1 trial, and a bisection on
+it reads tap less level 0.5 ns before the strobe, as the conversion reads tap3. That gives 1.37,
+0.77 and 1.47 mV at tt, ss and ff. The upper trip point comes from the comparator's own bench,
+because tap3 has settled at the upper crossing (the model's slope there is under 1e-5 mV/ns).
+
+### First gate time constant fitted on a one-code step
+The gate's time constant was first fitted on the steps into the two bracketing codes, which are
+one code (4.7 mV) or a few codes apart, and the fit found no points between half and 1% of the step
+still to go. It is now fitted on the step from code 0 to 128 at the start of the search, the large
+step that finding 17 of the design review is about.
+
+### Trip search lost its bound checks
+The first trip-point deck measured both bounds before testing either, and the first measurement
+was gone after the second transient, since ngspice keeps a measure in the plot of its own analysis.
+Each bound is now tested right after its own transient, as the comparator bench does.
+
+### Crossing record stepped ten times too finely
+The first `make model-crossing` stepped vref by 0.25 mV, taking one code of c1 as 2.5 mV of vref.
+Both levels scale with vref, so one code at ff is about 22 mV, and the run was stopped and started
+again with 2.2 mV steps.
 
 ### Comparator decisions at the c1 trial not monotonic
 `make model-crossing` moves the lower crossing at ff across one code in 0.1-code steps of vref. The
