@@ -65,20 +65,20 @@ def test_string_levels_fail_on_a_missing_or_garbled_tap(tmp_path):
 
 def test_trip_point():
     print("reading the comparator's trip point")
-    assert model_bench.trip_point("note\ntrip_mv = 2.99219\n") == pytest.approx(2.99219e-3)
-    assert model_bench.trip_point("trip_mv = -1.5\n") == pytest.approx(-1.5e-3)
+    assert model_bench.printed_mv("note\ntrip_mv = 2.99219\n", "trip_mv") == pytest.approx(2.99219e-3)
+    assert model_bench.printed_mv("trip_mv = -1.5\n", "trip_mv") == pytest.approx(-1.5e-3)
     for text in ("", "trip_mv = nan\n", "trip_mv = 1\ntrip_mv = 2\n"):
         with pytest.raises((TableError, ValueError)):
-            model_bench.trip_point(text)
+            model_bench.printed_mv(text, "trip_mv")
 
 
 def test_upper_offset():
     print("reading the comparator bench's upper offset, and failing on a missing or garbled one")
     log = "delay_ns = 2.8\noffset_mv = 0.039\noffset_upper_mv = -0.0547\n"
-    assert model_bench.upper_offset(log) == pytest.approx(-0.0547e-3)
+    assert model_bench.printed_mv(log, "offset_upper_mv") == pytest.approx(-0.0547e-3)
     for text in ("offset_mv = 0.039\n", "offset_upper_mv = nan\n", "offset_upper_mv = 1\noffset_upper_mv = 2\n"):
         with pytest.raises((TableError, ValueError)):
-            model_bench.upper_offset(text)
+            model_bench.printed_mv(text, "offset_upper_mv")
 
 
 def test_sequence_follows_the_search():

@@ -170,14 +170,14 @@ def read_raw_op(path):
             for name, value in zip(names, values)}
 
 
-def trip_point(log):
-    """Trip point of the comparator's run, tap less level in volts."""
-    found = re.findall(r"^trip_mv = (\S+)\s*$", log, re.M)
+def printed_mv(log, name):
+    """The one figure name printed in mV in a run's log, in volts."""
+    found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
     if len(found) != 1:
-        raise TableError(f"comparator run printed {len(found)} trip points")
+        raise TableError(f"run printed {len(found)} values of {name}")
     value = float(found[0]) * 1e-3
     if not np.isfinite(value):
-        raise TableError("comparator trip point is not finite")
+        raise TableError(f"{name} is not finite")
     return value
 
 
@@ -195,24 +195,13 @@ def lower_trip(folder, includes, slots, c1, vdd):
     index = slots.index(c1)
     write_sequence(folder / "sequence_situ.spice", list(PREAMBLE) + [slots[index - 1], c1], vdd)
     write_deck(ROOT / "benches/model_situ.sp", folder / "situ.sp", includes)
-    return trip_point(run_spice(folder / "situ.sp", folder))
+    return printed_mv(run_spice(folder / "situ.sp", folder), "trip_mv")
 
 
 def upper_trip(folder, includes):
     """Trip point at level 72 from the comparator's own bench, where tap3 has settled."""
     write_deck(ROOT / "benches/comparator.sp", folder / "comparator.sp", includes)
-    return upper_offset(run_spice(folder / "comparator.sp", folder))
-
-
-def upper_offset(log):
-    """Offset at the upper level that the comparator's bench printed, in volts."""
-    found = re.findall(r"^offset_upper_mv = (\S+)\s*$", log, re.M)
-    if len(found) != 1:
-        raise TableError(f"comparator run printed {len(found)} upper offsets")
-    value = float(found[0]) * 1e-3
-    if not np.isfinite(value):
-        raise TableError("upper offset is not finite")
-    return value
+    return printed_mv(run_spice(folder / "comparator.sp", folder), "offset_upper_mv")
 
 
 def sequence(c1):
