@@ -46,7 +46,7 @@ generated:
 # run one calibration at one corner and print the VT code and its error
 demo: deps rtl layout
 	signoff sim $(CONFIG) conversion --corner $(CORNER) --samples 0 | tee build/demo.log
-	@grep -o 'vt_code=[0-9.e+-]*\|vt_error_mv=[0-9.e+-]*' build/demo.log
+	@grep -oE '[ ,](vt_code|vt_error_mv)=[0-9.e+-]*' build/demo.log | sed 's/^[ ,]//'
 
 unit: deps rtl generated
 	$(PYTHON) -m pytest -q tests

@@ -192,3 +192,88 @@ transistors.
      - None yet. A capacitor of 200 fF on the level node, against its 4.2 mV kick at the
        strobe, did not remove the band. Open, with the scan in the design notes.
      - ``make model-crossing`` (doc/model_crossing.md), pending ``model_crossing``
+
+Review of the drawn core
+------------------------
+
+The drawn core was read again with its netlists, layouts, pending list and sign-off run, and
+simulated outside the sign-off at 21 points between and beyond the three sign-off corners. The
+new parts of the plan (the two box corners, the readout map, the comparator scan and the CPU
+budget) were then worked through by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 20
+     - With K = 31 the VT error holds ±20 mV at the three sign-off corners, but between and
+       beyond them it spans −26.4 to +32.0 mV. It grows by 25 to 40 mV from 27 C to 125 C at
+       every process. Its extremes sit at the slowest n-channel corner hot (fs) and at the fast
+       corner cold, which slow-and-cold and fast-and-hot never reach.
+     - high
+     - The sign-off gains fs_125C_1v89 (low passives) and ff_n40C_1v71 (high passives), and
+       every row without its own corner list runs there. The VT rows at the two new corners
+       stay on the pending list until the readout holds them.
+     - vt_error, vt_error_mismatch and model_agreement at five corners, pending lines of the
+       VT rows
+   * - 21
+     - The model's η row (0.70 to 0.75) had no corner list, so with five corners it would run
+       where the transistors' own η is 0.69 and 0.76, fail on a clean design, and leave the
+       model fault proving nothing.
+     - high
+     - model_eta keeps the three corners of the locked η row, as does the attenuator's own η
+       row in its configuration. The model's fits are their own short bench (model_fit), which
+       the model fault reruns.
+     - model_fit bench at three corners, fault atten_tap1_on_vss
+   * - 22
+     - A fixed map VT = a·c1 + b·c2 + k0 must close a spread that the difference c2 − c1 hardly
+       sees (76 to 78 codes over the box). Closing it needs a weight near 4 on c2, which grows
+       the rounding of c1 and c2 from ±4.7 mV to about ±7.3 mV and lets one code of c2 move the
+       result by 4 codes, past the model row's ±2 codes.
+     - high
+     - The readout map is set by a committed script that checks feasibility with the rounding
+       of c1 and c2 included, keeps the weight on c2 within ±2, and reports its figures between
+       the corners. Until a map holds the box, the VT rows at the box corners stay pending, and
+       without one they take the route of a row out of reach with three records.
+     - pending lines of vt_error and vt_error_mismatch at the box corners, model_agreement
+   * - 23
+     - The comparator's trip point at the lower crossing moved by up to 2 mV with the decision
+       of the trial before. At ff_125C_1v89 the c1 + 1 trial follows a high decision and the
+       c1 trial a low one, and tap3 at the c1 + 1 strobe lies only 0.9 to 1.6 mV past the trip
+       point measured at the c1 trial, so a c1 + 1 decided low moves the VT code by 3 codes.
+     - high
+     - The cause is removed in the comparator (see "Toltap design notes", Comparator). The
+       model bench scans both bracketing trials in place, each after a forced high and a
+       forced low decision of the trial before.
+     - comparator_trip_history row (model bench, five corners)
+   * - 24
+     - At ff_125C_1v89 the in-place decision at the c1 trial was high at +0.4 mV, low from
+       +0.8 to +2.0 mV and high again from +2.5 mV with a 5 ns step, and the band moved with a
+       0.5 ns step, so the verdict hung on the simulator's step.
+     - medium
+     - The scan runs at the conversion's step and at one ten times finer, and every decision
+       must be the same at both steps and monotonic in tap3 less the level.
+     - comparator_scan_disorder row (model bench, five corners)
+   * - 25
+     - Five corners with a 2-minute conversion already take about 150 CPU minutes of CI, and a
+       scan of 0.2 mV steps at two trials, each a 1.2 us transient of the top level, would add
+       47 to 88 CPU minutes.
+     - medium
+     - The scan replaces the model bench's in-place trip search, and each of its points starts
+       from the node voltages saved at the start of its trial, so it simulates one trial. One
+       conversion is held to 2 CPU minutes, and the model's fits are split off so that the
+       model fault reruns only them.
+     - CPU table and clean-clone CI time in the README
+   * - 26
+     - The VT error is judged against a line fitted on 21 transient stairs of the conversion,
+       whose intercept lies 3.9 mV above the DC line of the nonlinearity row at tt, 1.7 mV
+       above at ss and 3.0 mV below at ff, a third of the margin.
+     - medium
+     - Open. The conversion's reference is to become the DC line of the same instance and
+       mismatch draw, or a test must show the staircase within 0.5 mV of it at five corners.
+     - pending line vt_reference_line

@@ -160,3 +160,30 @@ def test_deck_gets_the_includes(tmp_path):
     assert lines[3] == f"R1 a b {model_bench.ROOT}/x"
     with pytest.raises(BenchError, match="not found"):
         model_bench.write_deck(source, tmp_path / "out.sp", [], {"missing line": "x"})
+
+
+def test_model_bench_needs_one_known_part(capsys):
+    print("checking the model bench's parts")
+    assert model_bench.main([]) == 2
+    assert model_bench.main(["fits"]) == 2
+    assert model_bench.main(["fit", "agreement"]) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_model_bench_fails_outside_signoff(monkeypatch):
+    print("running the fit part with no corner settings")
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main(["fit"]) == 1
+
+
+def test_static_figures_in_printed_units():
+    print("converting the static fits to printed units")
+    fit = {"device": {"threshold": 0.556, "slope_factor": 1.39, "specific_current": 117e-9},
+           "window_threshold": 0.571, "levels": {24: 0.1123, 72: 0.3370}, "k": 0.0194, "eta": 0.732}
+    figures = model_bench.static_figures(fit)
+    assert figures["eta"] == pytest.approx(0.732)
+    assert figures["specific_current_na"] == pytest.approx(117)
+    assert figures["level24_mv"] == pytest.approx(112.3)
+    assert figures["level72_mv"] == pytest.approx(337.0)
+    assert figures["chain_ratio"] == pytest.approx(0.0194)

@@ -324,19 +324,16 @@ def model_strobe(params, slots, slot):
     return model.tap_at(gate, slots[slot], RELEASE_S, STROBE_S, params)
 
 
-def bench(corner):
+def fit_static(corner, includes, top):
+    """Unit device, string levels and chain ratio, and the model's slope over the window."""
     folder = corner["folder"]
-    kit = folder / "kit_cells.spice"
-    write_kit_cells(kit)
-    includes = [corner["header"], corner["netlist"], kit]
-    top = includes + [ROOT / "spice/toltap.spice"]
 
     # fit the unit device
     write_deck(ROOT / "benches/model_unit.sp", folder / "unit.sp", includes)
     run_spice(folder / "unit.sp", folder)
     device, window_threshold = unit_device(folder, corner)
 
-    # read the string and the comparator
+    # read the string
     write_deck(ROOT / "benches/model_string.sp", folder / "string.sp", includes)
     run_spice(folder / "string.sp", folder)
     gate_level, levels = string_levels(folder)
@@ -346,6 +343,45 @@ def bench(corner):
     run_spice(folder / "transfer.sp", folder)
     transfer = read_wrdata(folder / "transfer_sweep.txt")
     k = model.fit_chain_ratio(column(transfer, "v-sweep"), column(transfer, "v(tap3)"), device, levels[72])
+    eta = model.model_eta(k, device, window_threshold + WINDOW_OFFSET_V, corner["vref"])
+    return {"device": device, "window_threshold": window_threshold, "gate_level": gate_level,
+            "levels": levels, "k": k, "eta": eta}
+
+
+def static_figures(fit):
+    device = fit["device"]
+    return {
+        "eta": fit["eta"],
+        "threshold_v": device["threshold"],
+        "window_threshold_v": fit["window_threshold"],
+        "slope_factor": device["slope_factor"],
+        "specific_current_na": device["specific_current"] * 1e9,
+        "chain_ratio": fit["k"],
+        "level24_mv": fit["levels"][24] * 1e3,
+        "level72_mv": fit["levels"][72] * 1e3,
+    }
+
+
+def corner_includes(corner):
+    kit = corner["folder"] / "kit_cells.spice"
+    write_kit_cells(kit)
+    includes = [corner["header"], corner["netlist"], kit]
+    return includes, includes + [ROOT / "spice/toltap.spice"]
+
+
+def fit_bench(corner):
+    """The model's static fits alone, the short part that the model fault reruns."""
+    includes, top = corner_includes(corner)
+    return static_figures(fit_static(corner, includes, top))
+
+
+def agreement_bench(corner):
+    """Static fits, a transistor conversion, the charging and trip runs, and the model's calibration."""
+    folder = corner["folder"]
+    includes, top = corner_includes(corner)
+    fit = fit_static(corner, includes, top)
+    device = fit["device"]
+    gate_level, levels, k = fit["gate_level"], fit["levels"], fit["k"]
 
     # convert on transistors
     rtl = folder / "toltap_sar.vvp"
@@ -397,7 +433,6 @@ def bench(corner):
 
     # run the model and compare
     logic = run_logic(folder, params_path)
-    eta = model.model_eta(k, device, window_threshold + WINDOW_OFFSET_V, corner["vref"])
     result = {
         "vt_code_error": logic["vt_code"] - transistor["vt_code"],
         "model_vt_code": logic["vt_code"],
@@ -406,7 +441,6 @@ def bench(corner):
         "transistor_c1": c1,
         "model_c2": logic["c2"],
         "transistor_c2": transistor["c2"],
-        "eta": eta,
     }
     for name, slot, trial in zip(("c1", "c1p1"), bracketing_slots(slots, c1), trials):
         key = f"tap3_strobe_{name}_mv"
@@ -414,29 +448,28 @@ def bench(corner):
             result[f"transistor_{key}"] = transistor[key]
         result[f"model_{key}"] = model_strobe(params, slots, slot) * 1e3
         result[f"charging_{key}"] = trial["tap3_at_strobe"] * 1e3
+    result.update(static_figures(fit))
     result.update({
-        "threshold_v": device["threshold"],
-        "window_threshold_v": window_threshold,
-        "slope_factor": device["slope_factor"],
-        "specific_current_na": device["specific_current"] * 1e9,
-        "chain_ratio": k,
         "tap_capacitance_ff": params["tap_capacitance"] * 1e15,
         "tap_start_mv": params["tap_start"] * 1e3,
         "tau_gate_ns": params["tau_gate"] * 1e9,
         "offset24_mv": offsets[24] * 1e3,
         "offset72_mv": offsets[72] * 1e3,
-        "level24_mv": levels[24] * 1e3,
-        "level72_mv": levels[72] * 1e3,
         "transistor_vt_error_mv": transistor["vt_error_mv"],
     })
     return result
 
 
-def main():
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    parts = {"fit": fit_bench, "agreement": agreement_bench}
+    if len(arguments) != 1 or arguments[0] not in parts:
+        print(f"model: usage: python3 -m tools.model_bench {{{'|'.join(parts)}}}", file=sys.stderr)
+        return 2
     try:
         corner = environment()
         corner["thermal_voltage"] = thermal_voltage(corner["temperature"])
-        result = bench(corner)
+        result = parts[arguments[0]](corner)
     except (BenchError, TableError, FitError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
