@@ -16,7 +16,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(tap3)
-dc Vgate 0.75 1.2 0.01
+dc Vgate 0.6 1.2 0.01
 wrdata transfer_sweep.txt v(tap3)
 .endc
 .end

@@ -359,10 +359,9 @@ as the conversion leaves them, although that moved no figure.
 ### Transfer sweep under the simulator's compatibility mode
 signoff runs ngspice with the HSPICE compatibility mode, under which every point of a DC sweep
 of the top level starts a gmin-stepping search, as the linearity bench showed before. The model
-bench's transfer sweep took 3 minutes at 5 mV steps. It now runs from 0.75 V to 1.2 V in 10 mV
-steps, since k needs only the crossing of level 72, which lies at a gate of 0.93 V or more at all
-five corners. The model's fits then take 93 CPU s at tt_027C_1v80 (107 s from 0.4 V), with the
-same k and η (`signoff sim signoff/toltap.toml model_fit --corner tt_027C_1v80 --samples 0`).
+bench's transfer sweep took 3 minutes at 5 mV steps. It now runs from 0.6 V to 1.2 V in 10 mV
+steps, since k needs only the crossing of level 72, which lies at a gate of 0.75 V (code 160 at
+ff_125C_1v89) or more at all five corners.
 
 ### Co-simulation image path lowered
 ngspice lowers the case of a model's parameters, so the d_cosim image named by its absolute path
