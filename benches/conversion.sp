@@ -64,6 +64,11 @@ XMunit unit_drain unit_gate 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=2.5 nf=1 ad=0.14
 * Factor with KLU, which gives the same figures as Sparse in about 30% less time.
 .option klu
 
+* Start the comparator's output latch resolved, with q low. Its operating point is otherwise the
+* symmetric one, with both outputs near mid-supply and 80 uA through the gates behind them, and
+* the moment the solver's rounding resolved it moved the power figure by up to 3%.
+.ic v(xtop.xcomparator.q)=0
+
 .control
 set num_threads=1
 set wr_singlescale
