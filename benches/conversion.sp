@@ -71,6 +71,12 @@ XMunit unit_drain unit_gate 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=2.5 nf=1 ad=0.14
 
 .control
 set num_threads=1
+
+* Relax the truncation tolerance to 2 from the 1 that ngspice forces on any deck with XSPICE
+* devices. This saves a sixth of the iterations and moves the strobe figures by 0.05 mV at
+* most, where a ten times finer maximum step moves them by 0.26 mV.
+set xtrtol=2
+
 set wr_singlescale
 set wr_vecnames
 let tstop = 3.45u + 52 * 100n
