@@ -7,15 +7,14 @@ Vcells vdd_cells 0 {vdd}
 * gate from a bench source, swept in the control block
 Vgate gate 0 0
 
-* tap reset and strobe held low by kit buffers
+* tap reset held low by a kit buffer
 Xrst_driver 0 0 0 vdd_cells vdd_cells rst sky130_fd_sc_hd__buf_2
-Xstrobe_driver 0 0 0 vdd_cells vdd_cells strobe sky130_fd_sc_hd__buf_2
 
 Xatten vdd 0 gate tap1 tap2 tap3 rst toltap_atten
 
-* tap3 loaded by the comparator against level 24
-Vlevel level 0 {vref*24/256}
-Xcomparator vdd 0 tap3 level strobe out toltap_comparator
+* The comparator is left off tap3. Its only connection there is the input pair's gates, which
+* draw no current in the kit's models, and its output latch sits at its metastable operating
+* point, from which every point of the sweeps failed to converge and fell back on gmin stepping.
 
 * one attenuator unit at 50 mV drain voltage, body on source
 Vunit_gate unit_gate 0 0
