@@ -61,8 +61,22 @@ XMunit unit_drain unit_gate 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=2.5 nf=1 ad=0.14
 * otherwise stalls the time step.
 .option xmu=0.4
 
+* Factor with KLU, which gives the same figures as Sparse in about 30% less time.
+.option klu
+
+* Start the comparator's output latch resolved, with q low. Its operating point is otherwise the
+* symmetric one, with both outputs near mid-supply and 80 uA through the gates behind them, and
+* the moment the solver's rounding resolved it moved the power figure by up to 3%.
+.ic v(xtop.xcomparator.q)=0
+
 .control
 set num_threads=1
+
+* Relax the truncation tolerance to 2 from the 1 that ngspice forces on any deck with XSPICE
+* devices. This saves a sixth of the iterations and moves the strobe figures by 0.05 mV at
+* most, where a ten times finer maximum step moves them by 0.26 mV.
+set xtrtol=2
+
 set wr_singlescale
 set wr_vecnames
 let tstop = 3.45u + 52 * 100n
