@@ -132,9 +132,17 @@ alone. The loads are now res_high_po bars of W = 1.41 um, and the same run gives
 ### DC sweeps fall back to gmin stepping
 Under the HSPICE compatibility mode that the sign-off runs use, ngspice solves every DC point from
 scratch, and the preamp with its cascodes fails the first Newton attempt at most points. The
-linearity bench therefore takes about 130 CPU seconds a corner instead of about 4. Moving the wells,
-changing the cascode length or bias and adding bleed paths did not remove it. It is left as it is,
-because the cost is CPU time alone.
+linearity bench therefore took about 130 CPU seconds a corner instead of about 4. Moving the wells,
+changing the cascode length or bias and adding bleed paths did not remove it. A count of the
+fallbacks later showed 1159 of the 1202 points failing for the comparator's SR latch, which sits at
+its metastable point with the strobe low (next entry). The linearity bench now leaves the comparator
+off tap3, because its only connection there is the input pair's gates, which draw no current in the
+kit's models (igcmod and igbmod are 0). The bench takes 5.9 CPU s at tt_027C_1v80 instead of 105 s,
+and every figure at tt, fs_125C_1v89, ff_125C_1v89 and ff_n40C_1v71 is the same to four digits.
+Only floor_mv moves, by 0.15 mV at ss_n40C_1v71 and 0.14 mV at ff_n40C_1v71, where the chain is off
+and tap3 floats on currents below the simulator's absolute tolerance. The model bench's transfer
+sweep on the top level still falls back on gmin stepping, and holding the strobe high there, so
+that the latch holds a decision, did not shorten it (119 CPU s against 93 s at tt).
 
 ### SR latch at its metastable point in an operating point
 With strobe low both NAND inputs are high, so an operating point can land on the latch's metastable
@@ -278,6 +286,38 @@ The first whole conversion, with 0.2 ns logic edges and the clock running throug
 of 41 stairs, took 386 CPU seconds, against 180. About 70% of its time points fell within 5 ns of a
 clock edge. The logic's edges are now 1 ns, the reference sweep has 21 stairs of 150 ns, and the
 clock starts after it.
+
+### Conversion over 2 CPU minutes
+With five corners the conversion took 166 to 184 CPU s, against 2 minutes. At tt_027C_1v80 the
+solver (Sparse 1.3, the default of this ngspice build) spent 26 s of 124 s factoring the 6098
+equations, and device evaluation about 70% of the rest. 3565 of the calibration's 4734 accepted
+steps were shorter than 1 ns, around the clock and bridge edges and in the latch's regeneration,
+and only about 22% of the steps reached the 5 ns maximum. The bench now factors with KLU, which
+gives the same figures at all five corners, and sets the truncation tolerance to 2 (ngspice forces
+1 on a deck with XSPICE devices), which saves about 17% of the iterations. The maximum step stays
+5 ns around every strobe. A run at a 0.5 ns maximum step put tap3 at the c1 strobe 0.26 mV above
+the 5 ns run at tt, and the tolerance of 2 moves it by 0.01 mV at tt and at most 0.05 mV at any
+corner. The conversion now takes 73 to 98 CPU s, with c1, c2 and the VT code unchanged at all five
+corners and the VT error within 0.001 mV.
+
+The operating point leaves the comparator's SR latch balanced (q and qb at 0.78 to 0.9 V, about
+80 uA), and where the rounding happened to resolve it moved the power figure by up to 3.15 uW at
+ff_125C_1v89. The bench now starts the latch with q low (.ic), which holds the power within 0.2%
+of the earlier runs. A .nodeset did nothing, because the operating point falls back on gmin
+stepping.
+
+These were tried at tt and dropped:
+
+| Change | Effect |
+|---|---|
+| bypass of unchanged devices | no gain, and the VT error moved to −18.3 mV |
+| itl4 of 20 or 40 | the same iteration count |
+| tran 10n or 20n | 6% or 7% fewer iterations, tap3 at the strobe 0.19 or 0.27 mV low |
+| truncation tolerance 7 | 45% fewer iterations, tap3 at the strobe 0.17 mV high, and a looser step control is where a comparator's decision can go wrong |
+| fine steps around each strobe by breakpoints | not built, because each breakpoint cuts the next step to a tenth |
+| shorter stairs | tap3 still moves by 3.2 mV after 100 ns on the 0.640 V stair, inside the window at ff |
+
+The settling bench also factors with KLU, 56.6 CPU s instead of 87.5 s at tt with the same figures.
 
 ### Reset never reached the logic with the clock stopped
 With rst_n low from time zero and no clock edge before its release, Icarus saw no falling edge
