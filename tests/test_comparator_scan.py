@@ -1,0 +1,194 @@
+import numpy as np
+import pytest
+
+from tools import comparator_scan as scan
+from tools.comparator_scan import ScanError
+
+VDD = 1.8
+
+
+def point(probe_mv, high, step=scan.COARSE_S, natural_mv=-1.0):
+    return {"step": step, "probe": probe_mv * 1e-3, "tap": 0.1125 + natural_mv * 1e-3, "level": 0.1125,
+            "input_mv": probe_mv + natural_mv, "high": high}
+
+
+def write_points(path, rows, finish=True):
+    lines = [f"point {step:.4g} {probe:.9g} {tap:.9g} {level:.9g} {decision:.6g}"
+             for step, probe, tap, level, decision in rows]
+    path.write_text("\n".join(lines + (["done"] if finish else [])) + "\n")
+
+
+def write_raw(path, names, rows, cut=0):
+    head = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    head += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    blob = np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + blob[:len(blob) - cut])
+
+
+def test_disorder_counts():
+    print("counting the decisions out of order in known lists")
+    assert scan.disorder([False, False, True, True]) == 0
+    assert scan.disorder([True, True, True]) == 0
+    assert scan.disorder([False, True, False, True, True]) == 1
+    assert scan.disorder([False, True, True, False, False, True]) == 2
+    assert scan.disorder([True, False]) == 1
+
+
+def test_trial_disorder_adds_step_dependence():
+    print("counting a scan that is monotonic at each step but turns 1 mV apart")
+    coarse = [point(probe, probe >= 1) for probe in (-2, -1, 0, 0.6, 1, 2)]
+    fine = [point(probe, probe >= 0, scan.FINE_S) for probe in (-2.5, -1.5, -0.5, 0.5, 1.5)]
+    assert scan.trial_disorder(coarse + fine) == 1
+
+    print("and one with a flip at the coarse step alone")
+    coarse = [point(probe, probe in (0, 2)) for probe in (-2, -1, 0, 1, 2)]
+    fine = [point(probe, probe >= 0, scan.FINE_S) for probe in (-1.5, -0.5, 0.5, 1.5, 2.5)]
+    assert scan.trial_disorder(coarse + fine) == 1
+
+    print("and one that agrees at both steps, the fine step reading the tap 0.2 mV lower")
+    coarse = [point(probe, probe >= 0.5) for probe in (-2, -1, 0, 0.5, 1, 2)]
+    fine = [point(probe, probe >= 0.5, scan.FINE_S, natural_mv=-1.2) for probe in (-2, 0.5, 2)]
+    assert scan.trial_disorder(coarse + fine) == 0
+
+
+def test_trial_disorder_needs_both_steps():
+    coarse = [point(probe, probe >= 0) for probe in (-1, 0, 1)]
+    with pytest.raises(ScanError, match="steps"):
+        scan.trial_disorder(coarse)
+
+
+def test_trip_point_in_both_orders():
+    print("picking the turn from points given rising and falling")
+    points = [point(probe, probe >= 1.5) for probe in (-1.0, 0.5, 1.0, 1.5, 3.0)]
+    assert scan.trip_point(points) == pytest.approx(0.25)
+    assert scan.trip_point(points[::-1]) == pytest.approx(0.25)
+
+    print("a low decision above the turn does not move it")
+    points.append(point(4.0, False))
+    assert scan.trip_point(points[::-1]) == pytest.approx(0.25)
+
+
+def test_trip_point_fails_without_both_decisions():
+    with pytest.raises(ScanError):
+        scan.trip_point([point(probe, True) for probe in (-1, 0, 1)])
+    with pytest.raises(ScanError):
+        scan.trip_point([point(probe, False) for probe in (-1, 0, 1)])
+    with pytest.raises(ScanError, match="below"):
+        scan.trip_point([point(-1, True), point(1, False)])
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert scan.worst([0.1, -0.5]) == -0.5
+    assert scan.worst([-0.5, 0.1]) == -0.5
+    assert scan.worst([0.2, -0.1]) == 0.2
+    with pytest.raises(ScanError):
+        scan.worst([])
+
+
+def test_parse_points_known_answer(tmp_path):
+    print("reading a run's points")
+    path = tmp_path / "run.txt"
+    write_points(path, [(5e-9, 1e-3, 0.1110, 0.1125, 1.8), (5e-10, -2e-3, 0.1110, 0.1125, 1e-6)])
+    first, second = scan.parse_points(path, VDD)
+    assert first["high"] and not second["high"]
+    assert first["input_mv"] == pytest.approx(-0.5)
+    assert second["input_mv"] == pytest.approx(-3.5)
+    assert second["step"] == pytest.approx(5e-10)
+
+
+def test_parse_points_fails_on_bad_output(tmp_path):
+    print("checking that a missing, cut, garbled or undecided run fails")
+    path = tmp_path / "run.txt"
+    with pytest.raises(ScanError, match="no such file"):
+        scan.parse_points(path, VDD)
+
+    write_points(path, [(5e-9, 1e-3, 0.111, 0.1125, 1.8)], finish=False)
+    with pytest.raises(ScanError, match="finish"):
+        scan.parse_points(path, VDD)
+
+    path.write_text("point 5e-09 0.001 0.111 0.1125\ndone\n")
+    with pytest.raises(ScanError, match="not understood"):
+        scan.parse_points(path, VDD)
+
+    path.write_text("point 5e-09 0.001 0.1.11 0.1125 1.8\ndone\n")
+    with pytest.raises(ScanError, match="garbled"):
+        scan.parse_points(path, VDD)
+
+    write_points(path, [(5e-9, 1e-3, 0.111, 0.1125, 0.9)])
+    with pytest.raises(ScanError, match="undecided"):
+        scan.parse_points(path, VDD)
+
+    path.write_text("done\n")
+    with pytest.raises(ScanError, match="no points"):
+        scan.parse_points(path, VDD)
+
+
+def test_raw_state_known_answer(tmp_path):
+    print("reading node voltages between two saved points")
+    names = ["time", "v(tap3)", "v(xtop.level)", "v(m.xtop.xatten.x0.msky130_fd_pr__nfet_01v8#body)",
+             "v(xtop.xcell_b0.a_27_47#)", "i(vvdd)"]
+    path = tmp_path / "run.raw"
+    write_raw(path, names, [[0, 0.1, 0.11, 0.0, 1.8, -1e-5], [2e-9, 0.2, 0.13, 0.5, 0.0, -2e-5]])
+    found, values = scan.read_raw(path)
+    state = scan.state_at(found, values, 0.5e-9)
+    assert state["v(tap3)"] == pytest.approx(0.125)
+    assert state["v(xtop.level)"] == pytest.approx(0.115)
+    assert "i(vvdd)" not in state
+    with pytest.raises(ScanError, match="outside"):
+        scan.state_at(found, values, 3e-9)
+
+    print("writing initial conditions without the devices' internal nodes")
+    scan.write_state(tmp_path / "state.spice", state)
+    text = (tmp_path / "state.spice").read_text()
+    assert ".ic v(tap3)=0.125\n" in text
+    assert "#body" not in text
+    assert ".ic v(xtop.xcell_b0.a_27_47#)=1.35" in text
+
+
+def test_raw_fails_when_cut_or_missing(tmp_path):
+    names = ["time", "v(tap3)"]
+    path = tmp_path / "run.raw"
+    with pytest.raises(ScanError, match="no such file"):
+        scan.read_raw(path)
+    write_raw(path, names, [[0, 0.1], [1e-9, 0.2]], cut=8)
+    with pytest.raises(ScanError, match="bytes"):
+        scan.read_raw(path)
+    path.write_text("Title: test\nNo. Variables: 2\nNo. Points: 1\nValues:\n 0 0 0.1\n")
+    with pytest.raises(ScanError, match="binary"):
+        scan.read_raw(path)
+    write_raw(path, names, [[0, 0.1], [1e-9, float("nan")]])
+    with pytest.raises(ScanError, match="finite"):
+        scan.read_raw(path)
+
+
+def test_state_needs_tap3(tmp_path):
+    with pytest.raises(ScanError, match="tap3"):
+        scan.write_state(tmp_path / "state.spice", {"v(xtop.level)": 0.1})
+
+
+def test_shift_sources_known_answer():
+    print("starting a sequence's waves at a later time")
+    text = "* written by the model bench\nVtap_rst tap_rst 0 pwl(0 0 300e-9 0 301e-9 1.8 350e-9 1.8 351e-9 0)\n"
+    shifted = scan.shift_sources(text, 300.5e-9)
+    assert shifted.splitlines()[0].startswith("*")
+    numbers = [float(value) for value in shifted.splitlines()[1].split("pwl(")[1].rstrip(")").split()]
+    assert numbers[:2] == pytest.approx([0, 0.9])
+    assert numbers[2:] == pytest.approx([0.5e-9, 1.8, 49.5e-9, 1.8, 50.5e-9, 0])
+    with pytest.raises(ScanError):
+        scan.shift_sources("Vx x 0 dc 1\n", 0)
+
+
+def test_window_corners(tmp_path):
+    print("writing the step window after two strobes")
+    path = tmp_path / "window.spice"
+    scan.write_window(path, [250e-9, 550e-9], 0.25e-9)
+    numbers = [float(value) for value in path.read_text().split("pwl(")[1].split(")")[0].split()]
+    times = numbers[0::2]
+    assert len(times) == 1 + 2 * 21
+    assert times[1] == pytest.approx(250e-9)
+    assert times[21] == pytest.approx(255e-9)
+    assert times[22] == pytest.approx(550e-9)
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    scan.write_window(path, [250e-9], None)
+    assert "Vwindow" not in path.read_text()
