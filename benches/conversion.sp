@@ -18,6 +18,10 @@ Rclk clk_source clk 50
 Vrst rst_source 0 pwl(0 {vdd} 10n {vdd} 11n 0 {trelease} 0 {trelease+1n} {vdd})
 Rrst rst_source rst_n 50
 
+* step window from the first falling clock edge
+.param window_start=3.5u
+.include $ROOT/benches/step_window.spice
+
 * logic input cells
 Xin_clk clk 0 0 vlogic vlogic clk_cell sky130_fd_sc_hd__buf_1
 Xin_rst rst_n 0 0 vlogic vlogic rst_cell sky130_fd_sc_hd__buf_1

@@ -189,9 +189,10 @@ transistors.
        decision is not monotonic in tap3 within about 2 mV above the level, so no single
        offset stands for it there.
      - medium
-     - None yet. A capacitor of 200 fF on the level node, against its 4.2 mV kick at the
-       strobe, did not remove the band. Open, with the scan in the design notes.
-     - ``make model-crossing`` (doc/model_crossing.md), pending ``model_crossing``
+     - The band came from the simulator's step, which was too long for the StrongARM's
+       regeneration (finding 24). The conversion and the comparator scan now hold the step
+       near 25 ps after each strobe.
+     - ``make model-crossing`` (doc/model_crossing.md), comparator_scan_disorder row
 
 Review of the drawn core
 ------------------------
@@ -247,17 +248,21 @@ budget) were then worked through by hand.
        c1 trial a low one, and tap3 at the c1 + 1 strobe lies only 0.9 to 1.6 mV past the trip
        point measured at the c1 trial, so a c1 + 1 decided low moves the VT code by 3 codes.
      - high
-     - The cause is removed in the comparator (see "Toltap design notes", Comparator). The
-       model bench scans both bracketing trials in place, each after a forced high and a
-       forced low decision of the trial before.
+     - The model bench scans both bracketing trials in place, each after a forced high and a
+       forced low decision of the trial before. With the step held short after each strobe
+       (finding 24) the two trip points agree within 0.19 mV at every corner, so the
+       comparator's state needs no clearing, and the 2 mV was the step's doing.
      - comparator_trip_history row (model bench, five corners)
    * - 24
      - At ff_125C_1v89 the in-place decision at the c1 trial was high at +0.4 mV, low from
        +0.8 to +2.0 mV and high again from +2.5 mV with a 5 ns step, and the band moved with a
        0.5 ns step, so the verdict hung on the simulator's step.
      - medium
-     - The scan runs at the conversion's step and at one ten times finer, and every decision
-       must be the same at both steps and monotonic in tap3 less the level.
+     - The latch regenerates with a time constant of about 0.15 ns, and steps of 0.25 to
+       0.6 ns flipped its growing difference from step to step. The conversion holds the step
+       near 25 ps for 6 ns after every falling clock edge, and the scan after every strobe. The scan runs at
+       that step and at one ten times finer, and every decision must be the same at both steps
+       and monotonic in tap3 less the level.
      - comparator_scan_disorder row (model bench, five corners)
    * - 25
      - Five corners with a 2-minute conversion already take about 150 CPU minutes of CI, and a

@@ -40,6 +40,8 @@ SLOT_S = 3 * PERIOD_S
 RELEASE_S = 50e-9
 STROBE_S = 250e-9
 EDGE_S = 1e-9
+# corners of the step window after each strobe, as in benches/step_window.spice
+WINDOW_SPACING_S = 0.25e-9
 SAMPLE_BEFORE_STROBE_S = 0.5e-9
 
 # Run limits, in seconds of wall time for one single-threaded run
@@ -187,15 +189,6 @@ def write_probe_top(path):
     if text.count(COMPARATOR_LINE) != 1:
         raise BenchError(f"top level has no single line {COMPARATOR_LINE!r}")
     path.write_text(text.replace(COMPARATOR_LINE, PROBED_LINE))
-
-
-def lower_trip(folder, includes, slots, c1, vdd):
-    """Trip point at level 24, found in place at the c1 trial after the trial before it."""
-    write_probe_top(folder / "toltap_probe.spice")
-    index = slots.index(c1)
-    write_sequence(folder / "sequence_situ.spice", list(PREAMBLE) + [slots[index - 1], c1], vdd)
-    write_deck(ROOT / "benches/model_situ.sp", folder / "situ.sp", includes)
-    return printed_mv(run_spice(folder / "situ.sp", folder), "trip_mv")
 
 
 def upper_trip(folder, includes):
@@ -423,9 +416,12 @@ def agreement_bench(corner):
     }
     params.update(model.fit_tap_charging(trials, params))
 
-    # Take the lower trip point in place, because tap3 still rises there and the comparator's
-    # preamp lags it, and the upper one from the comparator's own bench, where tap3 has settled.
-    offsets = {24: lower_trip(folder, includes, slots, c1, corner["vdd"]), 72: upper_trip(folder, includes)}
+    # Take the lower trip point from the scan in place, because tap3 still rises there and the
+    # comparator's preamp lags it, and the upper one from the comparator's own bench, where tap3
+    # has settled.
+    from tools.comparator_scan import comparator_scan
+    scan = comparator_scan(folder, includes, slots, c1, corner["vdd"], window_s=WINDOW_SPACING_S)
+    offsets = {24: scan["trip_c1_mv"] * 1e-3, 72: upper_trip(folder, includes)}
     params["offset24"] = offsets[24]
     params["offset72"] = offsets[72]
     params_path = folder / "model_params.txt"
@@ -457,6 +453,7 @@ def agreement_bench(corner):
         "offset72_mv": offsets[72] * 1e3,
         "transistor_vt_error_mv": transistor["vt_error_mv"],
     })
+    result.update(scan)
     return result
 
 

@@ -96,10 +96,21 @@ charges as C·dV/dt = Is·S4·F(Vg − V − VT) − Is·Seq·(F(Vg − VT) − 
 and the comparator returns tap3 − level > Vos at the strobe. The model bench (tools/model_bench.py)
 fits it at each corner on block runs of the netlists that sign-off supplies: VT, n and Is on a
 unit device, k where the top level's DC transfer crosses level 72, C and tap3's start on a
-transient of the top level that replays the conversion's search 1, the lower trip point in place
-at the c1 trial and the upper one from the comparator's own bench, and the levels on the string. It then
-runs toltap_sar with the model and a transistor conversion, and prints both VT codes, both sides'
-tap3 at the c1 and c1 + 1 strobes, and the fitted figures, among them the model's η.
+transient of the top level that replays the conversion's search 1, the lower trip point from a
+scan in place at the c1 trial and the upper one from the comparator's own bench, and the levels on
+the string. It then runs toltap_sar with the model and a transistor conversion, and prints both VT
+codes, both sides' tap3 at the c1 and c1 + 1 strobes, and the fitted figures. The model's static
+fits, among them its η, also run alone as the short bench model_fit, which the model fault reruns.
+
+The scan (tools/comparator_scan.py) runs inside the model bench. It saves every node voltage of
+the top level at the start of the c1 and c1 + 1 trials, and from that state it steps a source in
+front of the comparator's tap input so that tap3 less the level runs from −3 to +3 mV, at the
+conversion's step and at one ten times finer. It counts the decisions that are out of order with
+the input or differ between the two steps, and it finds the trip point again after the trial
+before has been forced to decide high and then low. Both the conversion and the scan hold the
+time step near 25 ps for a few nanoseconds after each strobe (benches/step_window.spice), because
+the StrongARM regenerates with a time constant of about 0.15 ns and a longer step decides by the
+step count instead of the input.
 
 The logic bench (benches/logic_bench.sv) runs toltap_sar around the model over 55 calibrations of
 thresholds, η, offsets and string errors at each corner's fitted device figures, and compares

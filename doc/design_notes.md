@@ -370,7 +370,7 @@ The first `make model-crossing` stepped vref by 0.25 mV, taking one code of c1 a
 Both levels scale with vref, so one code at ff is about 22 mV, and the run was stopped and started
 again with 2.2 mV steps.
 
-### Comparator decisions at the c1 trial not monotonic
+### Comparator decisions at the c1 trial not monotonic at the 5 ns step
 `make model-crossing` moves the lower crossing at ff across one code in 0.1-code steps of vref. The
 model and the transistors disagree on c1, by one code and so 3 VT codes, at 5 of the 11 steps
 (doc/model_crossing.md). The in-place trip point that the model bench finds moves from 0.22 to
@@ -381,8 +381,38 @@ conversion's 5 ns the band moved (high from 0.2 to 1.9 mV, low at 2.3 mV) but st
 strobe the level node kicks up by 4.2 mV and tap3 by 1.7 mV, and 200 fF more on the level node
 left the band where it was. No single offset then stands for the comparator within about 2 mV at
 the lower crossing, so the model can follow the transistors' c1 only where their tap3 lies outside
-that band. The model_agreement row holds at the three sign-off corners (0 codes), and this band is
-the next thing to find and remove, in the comparator or in the conversion's time step.
+that band. The model_agreement row held at the three sign-off corners (0 codes). The band was the
+conversion's time step (next entry).
+
+### Decisions at the lower crossing set by the time step
+The band of wrong decisions at the c1 trial came from the simulator and not from the circuit. A
+scan of single points in place at ff_125C_1v89 (c1 = 83), each started from the node voltages saved
+at the start of the trial, showed that after the strobe the simulator took steps of 0.25 to 0.6 ns
+at the conversion's 5 ns maximum, against the StrongARM's regeneration time constant of about
+0.15 ns. With those steps the damped trapezoidal rule flipped the sign of the growing difference
+of the latch's two sides from step to step (712/759, 791/681, 668/791, 718/728 and 840/593 mV from
+252 to 255 ns), so the winner followed the parity of the step count. At the 5 ns step the c1 trial
+decided low up to +0.06 mV, high at +0.58 and +1.10 mV, low at +1.63 and +2.15 mV and high from
++2.67 mV, 5 decisions out of order over the two bracketing trials. At a 20 ps step the same
+points decided in order, with the trip between +1.10 and +1.63 mV.
+
+The conversion now holds the step near 25 ps for 6 ns after every falling clock edge, with a
+source whose corners lie 0.25 ns apart (benches/step_window.spice), and the scan does the same
+after each strobe. The model's charging run keeps the 5 ns step without the window. With the
+window it read tap3 1 ns after release at −36.8 mV instead of −48.3 mV at tt, and the model fitted
+on it read tap3 0.42 mV high at the c1 strobe and put c1 one code low, 3 VT codes off. The scan then finds no decision out of order at any of
+the five corners, at that step and at one ten times finer. The trip point after a forced high
+decision of the trial before lies within 0.19 mV of the one after a forced low decision (worst at
+ss_n40C_1v71), so the comparator carries no history that matters, and no reset of its state was
+added. The kicks at the strobe (about 4 mV on the level node and 1.7 mV on tap3) are the same for
+either decision. They move the trip point in place to about +0.9 to +1.3 mV but put no decision
+out of order. The window costs about 12% more CPU time in the conversion.
+
+Two changes were tried first in the schematic at ff. 50 fF and then 100 fF on each of the latch's
+two sides made the 0.5 ns step decide in order, but the 5 ns step still flipped (+0.55 mV high,
++1.07 low, +1.60 high, +2.12 low and +2.64 high at 100 fF), because the slower latch let the steps
+grow to 0.6 to 2 ns during regeneration. Window corners 0.1 ns apart also decided in order, but
+each point of the finer scan cost about 40 CPU s, so 0.25 ns was kept.
 
 ### Fitted capacitance of tap3
 The fitted C is 0.68 to 0.71 pF, against the 0.45 to 0.49 pF that the plan counted. M4's gate to
