@@ -2,8 +2,11 @@
 
 Toltap is an on-die monitor of the SKY130 nfet_01v8 threshold voltage, for a processor's adaptive
 voltage scaling. After each calibration it reports the threshold VT of a long unit device of the
-same process as a 10-bit code in steps of 2.34375 mV, within ±20 mV from −40 C to 125 C and from
-1.71 V to 1.89 V, at every process corner and under mismatch. It needs no trim.
+same process as a 10-bit code in steps of 2.34375 mV. It needs no trim. The reading lies within
+±20 mV of the threshold at the typical corner, slow and cold, and fast and hot, with their mismatch
+samples. At the two corners of the operating box where the error is largest, the slowest n-channel
+hot and the fast corner cold, it lies 27 to 34 mV away, so the ±20 mV of the specification is not
+yet held over the whole range of −40 C to 125 C and 1.71 V to 1.89 V (see Accuracy).
 
 A 256-level resistor string from the 1.2 V reference drives the common gate of a four-device
 active attenuator. The top device (M4) is saturated and the three below it are in triode, each in
@@ -54,7 +57,7 @@ module toltap_sar in rtl/toltap_sar.sv, placed and routed on sky130_fd_sc_hd.
 | Junction temperature | −40 C to 125 C |
 | Reference vref | 1.2 V, source resistance up to 100 Ω |
 | Clock | 10 MHz, edges of 1 ns |
-| Process | the SKY130 tt, ss and ff corners, with the passives' own corners |
+| Process | the SKY130 tt, ss, ff and fs corners, with the passives' own corners |
 
 ## Calibration
 
