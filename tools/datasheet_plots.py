@@ -17,8 +17,9 @@ from tools.fitting import threshold_max_gm, window_fit  # noqa: E402
 from tools.wrdata import TableError, column, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt_027C_1v80", "ss_n40C_1v71", "ff_125C_1v89")
-COLOURS = {"tt_027C_1v80": "tab:blue", "ss_n40C_1v71": "tab:green", "ff_125C_1v89": "tab:red"}
+CORNERS = ("tt_027C_1v80", "ss_n40C_1v71", "ff_125C_1v89", "fs_125C_1v89", "ff_n40C_1v71")
+COLOURS = {"tt_027C_1v80": "tab:blue", "ss_n40C_1v71": "tab:green", "ff_125C_1v89": "tab:red",
+           "fs_125C_1v89": "tab:orange", "ff_n40C_1v71": "tab:purple"}
 VREF = 1.2
 UNIT_DRAIN_V = 0.05
 SAMPLES = 8
@@ -83,9 +84,9 @@ def vt_error(spec, output):
     for limit in (-20, 20):
         axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
     axes.axhline(0, color="grey", linewidth=0.5)
-    axes.set_xticks(range(len(CORNERS)), CORNERS)
+    axes.set_xticks(range(len(CORNERS)), CORNERS, fontsize=7)
     axes.set_ylabel("VT error (mV)")
-    axes.set_ylim(-25, 25)
+    axes.set_ylim(-40, 40)
     axes.legend(fontsize=8, loc="lower left")
     axes.grid(alpha=0.3)
     figure.tight_layout()

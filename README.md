@@ -26,51 +26,64 @@ takes three cycles of the 10 MHz clock (reset and step, settle, compare), and a 
 
 The attenuator and the comparator are drawn (layout/), and every whole-circuit figure below
 simulates their extracted netlists (capacitance only), with the DAC, the mux and the kit cells as
-schematics and the top level's wire loads and well junctions, and the Source column says which
-netlist or model made each figure. The figures come from one
-`make signoff` on this machine at commit 952fdf6, with the knee correction at K = 31 codes, and
-the bench that made each is named in the last column. The model rows compare the real-number
-model, fitted at each corner in the model bench, with a transistor conversion in the same bench.
-The logic rows come from the Icarus logic bench around the model and from the kit's OpenROAD flow.
+schematics and the top level's wire loads and well junctions. The Source column says which netlist
+or model made each figure. The figures come from one clean-clone run of `.ci/run` on this machine
+at commit aadc374 (the sign-off of signoff/toltap.toml inside it), with the knee correction at
+K = 31 codes, and the bench that made each is named in the last column. fs is fs_125C_1v89 (low
+passives) and ff cold is ff_n40C_1v71 (high passives), the two corners of the operating box where
+the VT error drifts furthest. The model rows compare the real-number model, fitted at each corner
+in the model bench, with a transistor conversion in the same bench. The logic rows come from the
+Icarus logic bench around the model and from the kit's OpenROAD flow.
 doc/datasheet.md gives the same table with the plots, the pins and the timing.
 
-| Row | Limit | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | Source | Bench |
-|---|---|---|---|---|---|---|
-| Top-tap nonlinearity | ≤ 1% | 4.04% | 3.00% | 5.39% | extracted | linearity |
-| Top-tap η | 0.70 to 0.75 | 0.732 | 0.744 | 0.704 | extracted | linearity |
-| Upper-crossing headroom | ≥ 5 codes | 67.4 | 47.8 | 94.7 | extracted | linearity |
-| Settling, gate and tap at the strobe | ≤ 1 mV | 0.012 mV | 0.083 mV | 0.122 mV | extracted | settling |
-| Calibration cycles | ≤ 64 | 51.3 | 51.3 | 51.3 | extracted | conversion |
-| VT error, with K = 31 | ±20 mV | −9.8 mV | −10.3 mV | +13.9 mV | extracted | conversion |
-| VT error, 8 mismatch samples, with K = 31 | ±20 mV | −15.9 to −9.7 mV | −10.1 to −3.4 mV | +10.9 to +16.3 mV | extracted | conversion |
-| Two-point VT error, without K | | −82.4 mV | −82.9 mV | −58.7 mV | extracted | conversion |
-| Power, with 36.4 uW of routed logic | ≤ 200 uW | 100.7 uW | | | extracted, routed logic | conversion |
-| Comparator delay, ±0.5 mV | ≤ 20 ns | 2.82 ns | 4.19 ns | 2.04 ns | extracted | comparator |
-| Comparator offset, 8 samples, 0.1125 V | ±4 mV | −3.99 to +1.66 mV | −3.99 to +1.65 mV | −4.13 to +1.60 mV | extracted | comparator |
-| Comparator offset, 8 samples, 0.3375 V | ±4 mV | −4.04 to +1.66 mV | −4.04 to +1.65 mV | −4.18 to +1.60 mV | extracted | comparator |
-| DAC path resistance, codes 96 to 255 | ≤ 60 kΩ | | 41.1 kΩ | | schematic | dac_path |
-| tap3 shift from well leakage at the c1 strobe | ±0.3 mV | | | 0.098 mV | extracted | well_leakage |
-| Model VT code less the transistor VT code | ±2 codes | 0 | 0 | 0 | model, extracted | model |
-| Model η | 0.70 to 0.75 | 0.732 | 0.749 | 0.706 | model | model |
-| Logic bench failures, 55 calibrations | 0 | 0 | | | RTL and model | logic |
-| Outputs unknown after reset | 0 | 0 | | | RTL | logic |
-| Setup and hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 7.96 ns, 0.220 ns | | | routed logic | flow |
-| Violations after detailed routing | 0 | 0 | | | routed logic | flow |
+| Row | Limit | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | fs | ff cold | Source | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Top-tap nonlinearity | ≤ 1% | 4.04% | 3.00% | 5.39% | 5.36% | 3.07% | extracted | linearity |
+| Top-tap η | 0.70 to 0.75 | 0.732 | 0.744 | 0.704 | | | extracted | linearity |
+| Upper-crossing headroom | ≥ 5 codes | 67.4 | 47.8 | 94.7 | 82.4 | 55.8 | extracted | linearity |
+| Settling, gate and tap at the strobe | ≤ 1 mV | 0.012 mV | 0.083 mV | 0.122 mV | 0.031 mV | 0.029 mV | extracted | settling |
+| Calibration cycles | ≤ 64 | 51.3 | 51.3 | 51.3 | 51.3 | 51.3 | extracted | conversion |
+| VT error, with K = 31 | ±20 mV | −9.8 mV | −10.3 mV | +13.9 mV | +33.4 mV | −27.3 mV | extracted | conversion |
+| VT error, 8 mismatch samples, with K = 31 | ±20 mV | −15.9 to −9.7 mV | −11.4 to −3.4 mV | +11.0 to +16.3 mV | +30.9 to +39.5 mV | −28.3 to −25.4 mV | extracted | conversion |
+| Two-point VT error, without K | | −82.4 mV | −82.9 mV | −58.7 mV | −39.2 mV | −100.0 mV | extracted | conversion |
+| Power, with 36.4 uW of routed logic | ≤ 200 uW | 100.8 uW | | | | | extracted, routed logic | conversion |
+| Comparator delay, ±0.5 mV | ≤ 20 ns | 2.82 ns | 4.19 ns | 2.04 ns | 2.18 ns | 3.29 ns | extracted | comparator |
+| Comparator offset, 8 samples, 0.1125 V | ±4 mV | −3.99 to +1.66 mV | −3.99 to +1.65 mV | −4.13 to +1.60 mV | −4.13 to +1.60 mV | −4.09 to +1.65 mV | extracted | comparator |
+| Comparator offset, 8 samples, 0.3375 V | ±4 mV | −4.04 to +1.66 mV | −4.04 to +1.65 mV | −4.18 to +1.60 mV | −4.18 to +1.60 mV | −4.12 to +1.65 mV | extracted | comparator |
+| DAC path resistance, codes 96 to 255 | ≤ 60 kΩ | | 41.1 kΩ | | | | schematic | dac_path |
+| tap3 shift from well leakage at the c1 strobe | ±0.3 mV | | | 0.098 mV | 0.109 mV | | extracted | well_leakage |
+| Comparator decisions out of order in place, c1 and c1 + 1 trials | 0 | 0 | 0 | 0 | 0 | 0 | extracted | model (scan) |
+| Trip point after a high less after a low decision | ±0.3 mV | +0.001 mV | −0.188 mV | −0.053 mV | +0.019 mV | −0.001 mV | extracted | model (scan) |
+| Model VT code less the transistor VT code | ±2 codes | 0 | 0 | 0 | 0 | 0 | model, extracted | model |
+| Model η | 0.70 to 0.75 | 0.732 | 0.749 | 0.706 | | | model | model_fit |
+| Logic bench failures, 55 calibrations | 0 | 0 | | | | | RTL and model | logic |
+| Outputs unknown after reset | 0 | 0 | | | | | RTL | logic |
+| Setup and hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 7.96 ns, 0.220 ns | | | | | routed logic | flow |
+| Violations after detailed routing | 0 | 0 | | | | | routed logic | flow |
+
+η runs at the three sign-off corners only, because it drifts from about 0.69 to 0.76 over the
+operating box (0.685 at fs and 0.757 at ff cold in the linearity bench), and the headroom row
+judges the upper crossing there instead. The locked row vt_error_mismatch runs its samples at the
+typical corner alone, so the project's row vt_error_mismatch_corners repeats it at every corner.
 
 The drawn blocks pass DRC and LVS in their own configurations, signoff/toltap_atten.toml and
-signoff/toltap_comparator.toml, each with one row on the block alone.
+signoff/toltap_comparator.toml, each with one row on the block alone at the five corners (η at the
+three sign-off corners).
 
-| Block | Area | Wiring | Own row, tt / ss / ff |
+| Block | Area | Wiring | Own row, tt / ss / ff / fs / ff cold |
 |---|---|---|---|
 | toltap_atten | 106.9 × 33.4 um (3570 um²) | 625 fF | η 0.732 / 0.744 / 0.704 |
-| toltap_comparator | 46.8 × 108.6 um (5081 um²) | 254 fF | delay 2.82 / 4.19 / 2.04 ns |
+| toltap_comparator | 46.8 × 108.6 um (5081 um²) | 254 fF | delay 2.81 / 4.21 / 2.03 / 2.18 / 3.30 ns |
 
 Rows that are not met are listed in `signoff/pending` with their reasons. The nonlinearity row is
 out of reach in this architecture, because the lower end of the fit window lies on the subthreshold
-floor of the attenuator chain, which no sizing moves (see doc/design_notes.md and
-doc/design_review.rst). The comparator's offset misses ±4 mV at one mismatch sample by up to
-0.18 mV. A wider input pair meets it but slows the lower crossing enough to push the VT error out
-of ±20 mV.
+floor of the attenuator chain, which no sizing moves (doc/attempts/ holds the three attempts). The
+VT error holds ±20 mV at tt, ss and ff with their samples, but not at the two box corners, where
+K = 31, set from the three sign-off corners, leaves +33.4 mV and −27.3 mV. The error rises with
+temperature at every process, because c1 is a charging event in weak inversion while the line's
+intercept extrapolates strong inversion, and a readout map of c1 and c2 that holds the box is the
+next step. The comparator's offset misses ±4 mV at one mismatch sample by up to 0.18 mV. A wider
+input pair meets it but slows the lower crossing enough to push the VT error out of ±20 mV.
 
 ## Knee correction
 
@@ -131,9 +144,10 @@ Four planted faults are patches under tests/faults/ that signoff applies to a co
 
 `make model-threshold` and `make model-crossing` write the model's long records to
 doc/model_threshold.md and doc/model_crossing.md, and `make plots` draws the datasheet's plots
-from the last whole sign-off run. The crossing record at ff misses ±2 codes at 5 of 11 steps,
-because in place the comparator's decision at the c1 trial is not monotonic within about 2 mV
-above the level. This stays open in `signoff/pending`.
+from the last whole sign-off run. The crossing record at ff misses ±2 codes at 4 of 11 steps.
+The comparator decides in order at every step, but the model reads tap3 0.2 to 0.5 mV high at the
+c1 strobe, and wherever the transistors' tap3 lies that close to the trip point the two disagree on
+c1 by one code. This stays open in `signoff/pending`.
 
 ## Quick start
 
@@ -161,27 +175,30 @@ every failure is on the pending list.
 
 ## CPU time
 
-One thread a run. The figures are CPU seconds at the typical corner, measured with
-`time signoff sim signoff/toltap.toml BENCH --corner tt_027C_1v80 --samples 0`.
+One thread a run. The second column gives CPU seconds at the typical corner on an otherwise idle
+machine, measured with `time signoff sim signoff/toltap.toml BENCH --corner tt_027C_1v80
+--samples 0`. The third gives the wall time of each run inside the clean-clone CI run at commit
+aadc374, where eight runs share the 8 cores and each takes longer.
 
-| Bench | CPU time | Runs in `signoff run signoff/toltap.toml` |
-|---|---|---|
-| conversion (one whole calibration with its reference line) | 158 s | 27 (3 corners and 8 mismatch samples at each) |
-| model (block runs, fits, a model calibration and a transistor conversion) | 376 s, the mean of the three corners | 3, and 3 more for the model fault |
-| settling | 99 s | 3 |
-| linearity | 118 s | 3 |
-| dac_path | 42 s | 1 |
-| comparator | 10 s | 3, and 24 mismatch samples |
-| well_leakage | 5 s | 1 |
-| flow (synthesis, placement, routing and the corner reports, on 2 cores) | 131 s | 1 |
-| logic (logic bench and reset test) | 25 s | 1, and 1 more for the logic fault |
+| Bench | CPU time alone | One run inside CI | Runs in `signoff run signoff/toltap.toml` |
+|---|---|---|---|
+| conversion (one whole calibration with its reference line) | 89 s | 202 to 222 s | 45 (5 corners, and 8 mismatch samples at each) |
+| model (block runs, fits, the comparator scan, a model calibration and a transistor conversion) | | 996 to 1152 s, of which the scan 580 to 626 CPU s | 5 |
+| model_fit (the model's static fits) | 93 s | 69 to 218 s | 3, and 3 more for the model fault |
+| settling | 57 s | 72 to 97 s | 5 |
+| linearity | 6 s | 4 to 7 s | 5 |
+| dac_path | 42 s | 81 s | 1 |
+| comparator | 10 s | 12 to 16 s | 5, and 40 mismatch samples |
+| well_leakage | 4 s | 6 s | 2 |
+| flow (synthesis, placement, routing and the corner reports, on 2 cores) | 131 s | 182 s | 1 |
+| logic (logic bench and reset test) | 25 s | 35 s | 1, and 1 more for the logic fault |
 
-These are the drawn design's figures, with the extracted attenuator and comparator. `make signoff`
-on all three configurations with their planted faults took 27.0 minutes of wall time and 141 CPU
-minutes on 8 cores, of which the two configurations of the drawn blocks took under a minute each,
-and the unit tests take about 2 minutes more. On a 2-core machine expect about 80 minutes.
-A conversion must take at most 3 CPU minutes, and the first one that ran took 386 s before its
-clock edges and reference sweep were shortened (see doc/design_notes.md).
+These are the drawn design's figures, with the extracted attenuator and comparator. The clean-clone
+run of `.ci/run` (fresh clone, empty HOME, CI=true) took 32.1 minutes of wall time on 8 cores, of which
+the configurations of the two drawn blocks took under a minute each and the unit tests about 2
+minutes. A conversion must take at most 2 CPU minutes. The first one that ran took 386 s, and the
+conversion took 166 to 184 s before it was factored with KLU and its truncation tolerance set to 2
+(see doc/design_notes.md). On a 2-core machine expect about 90 minutes.
 
 ## Layout of the project
 

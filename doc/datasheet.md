@@ -90,35 +90,60 @@ c1 and c2 stay readable if you want the plain code of the specification (K = 0).
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/toltap.toml` on this machine, made by
-`make signoff` at commit 952fdf6. The attenuator and the comparator are extracted from their
-layouts (capacitance only), and the DAC, the mux and the kit cells are schematics, with the top
-level's wire loads and well junctions. The model rows compare the real-number model with a
+Every figure below comes from one clean-clone run of `.ci/run` on this machine at commit aadc374,
+whose `signoff run signoff/toltap.toml` ran every bench at the five lock corners. fs is
+fs_125C_1v89 (the slowest n-channel, hot, high supply, low passives) and ff cold is ff_n40C_1v71
+(fast, cold, low supply, high passives). The attenuator and the comparator are extracted from
+their layouts (capacitance only), and the DAC, the mux and the kit cells are schematics, with the
+top level's wire loads and well junctions. The model rows compare the real-number model with a
 transistor conversion in the same run. The logic rows come from the logic bench around the model
 and from the kit's OpenROAD flow in the same run.
 
-| Row | Limit | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | Source | Bench |
-|---|---|---|---|---|---|---|
-| VT error, with K = 31 | ±20 mV | −9.8 mV | −10.3 mV | +13.9 mV | extracted | conversion |
-| VT error, 8 mismatch samples, with K = 31 | ±20 mV | −15.9 to −9.7 mV | −10.1 to −3.4 mV | +10.9 to +16.3 mV | extracted | conversion |
-| Two-point VT error, 3·c1 − c2 + 1 alone | | −82.4 mV | −82.9 mV | −58.7 mV | extracted | conversion |
-| Calibration time | ≤ 64 cycles | 51.3 | 51.3 | 51.3 | extracted | conversion |
-| Top-tap η | 0.70 to 0.75 | 0.732 | 0.744 | 0.704 | extracted | linearity |
-| Upper-crossing headroom below code 255 | ≥ 5 codes | 67.4 | 47.8 | 94.7 | extracted | linearity |
-| Top-tap nonlinearity over VT + 0.15 V to 1.2 V | ≤ 1% | 4.04% | 3.00% | 5.39% | extracted | linearity |
-| Gate and tap3 error at the strobe | ≤ 1 mV | 0.012 mV | 0.083 mV | 0.122 mV | extracted | settling |
-| Comparator delay, ±0.5 mV | ≤ 20 ns | 2.82 ns | 4.19 ns | 2.04 ns | extracted | comparator |
-| Comparator offset at 0.1125 V, 8 samples | ±4 mV | −3.99 to +1.66 mV | −3.99 to +1.65 mV | −4.13 to +1.60 mV | extracted | comparator |
-| Comparator offset at 0.3375 V, 8 samples | ±4 mV | −4.04 to +1.66 mV | −4.04 to +1.65 mV | −4.18 to +1.60 mV | extracted | comparator |
-| DAC path resistance, codes 96 to 255 | ≤ 60 kΩ | | 41.1 kΩ | | schematic | dac_path |
-| tap3 shift from well leakage at the c1 strobe | ±0.3 mV | | | 0.098 mV | extracted | well_leakage |
-| Model VT code less the transistor VT code | ±2 codes | 0 | 0 | 0 | model and extracted | model |
-| Model η | 0.70 to 0.75 | 0.732 | 0.749 | 0.706 | model | model |
-| Logic bench failures, 55 calibrations | 0 | 0 | | | model and RTL | logic |
-| Outputs unknown after reset | 0 | 0 | | | RTL | logic |
-| Setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 7.96 ns | | | routed logic | flow |
-| Hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.220 ns | | | routed logic | flow |
-| Violations after detailed routing | 0 | 0 | | | routed logic | flow |
+| Row | Limit | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | fs | ff cold | Source | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Top-tap nonlinearity | ≤ 1% | 4.04% | 3.00% | 5.39% | 5.36% | 3.07% | extracted | linearity |
+| Top-tap η | 0.70 to 0.75 | 0.732 | 0.744 | 0.704 | | | extracted | linearity |
+| Upper-crossing headroom | ≥ 5 codes | 67.4 | 47.8 | 94.7 | 82.4 | 55.8 | extracted | linearity |
+| Settling, gate and tap at the strobe | ≤ 1 mV | 0.012 mV | 0.083 mV | 0.122 mV | 0.031 mV | 0.029 mV | extracted | settling |
+| Calibration cycles | ≤ 64 | 51.3 | 51.3 | 51.3 | 51.3 | 51.3 | extracted | conversion |
+| VT error, with K = 31 | ±20 mV | −9.8 mV | −10.3 mV | +13.9 mV | +33.4 mV | −27.3 mV | extracted | conversion |
+| VT error, 8 mismatch samples, with K = 31 | ±20 mV | −15.9 to −9.7 mV | −11.4 to −3.4 mV | +11.0 to +16.3 mV | +30.9 to +39.5 mV | −28.3 to −25.4 mV | extracted | conversion |
+| Two-point VT error, without K | | −82.4 mV | −82.9 mV | −58.7 mV | −39.2 mV | −100.0 mV | extracted | conversion |
+| Power, with 36.4 uW of routed logic | ≤ 200 uW | 100.8 uW | | | | | extracted, routed logic | conversion |
+| Comparator delay, ±0.5 mV | ≤ 20 ns | 2.82 ns | 4.19 ns | 2.04 ns | 2.18 ns | 3.29 ns | extracted | comparator |
+| Comparator offset, 8 samples, 0.1125 V | ±4 mV | −3.99 to +1.66 mV | −3.99 to +1.65 mV | −4.13 to +1.60 mV | −4.13 to +1.60 mV | −4.09 to +1.65 mV | extracted | comparator |
+| Comparator offset, 8 samples, 0.3375 V | ±4 mV | −4.04 to +1.66 mV | −4.04 to +1.65 mV | −4.18 to +1.60 mV | −4.18 to +1.60 mV | −4.12 to +1.65 mV | extracted | comparator |
+| DAC path resistance, codes 96 to 255 | ≤ 60 kΩ | | 41.1 kΩ | | | | schematic | dac_path |
+| tap3 shift from well leakage at the c1 strobe | ±0.3 mV | | | 0.098 mV | 0.109 mV | | extracted | well_leakage |
+| Comparator decisions out of order in place, c1 and c1 + 1 trials | 0 | 0 | 0 | 0 | 0 | 0 | extracted | model (scan) |
+| Trip point after a high less after a low decision | ±0.3 mV | +0.001 mV | −0.188 mV | −0.053 mV | +0.019 mV | −0.001 mV | extracted | model (scan) |
+| Model VT code less the transistor VT code | ±2 codes | 0 | 0 | 0 | 0 | 0 | model, extracted | model |
+| Model η | 0.70 to 0.75 | 0.732 | 0.749 | 0.706 | | | model | model_fit |
+| Logic bench failures, 55 calibrations | 0 | 0 | | | | | RTL and model | logic |
+| Outputs unknown after reset | 0 | 0 | | | | | RTL | logic |
+| Setup and hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 7.96 ns, 0.220 ns | | | | | routed logic | flow |
+| Violations after detailed routing | 0 | 0 | | | | | routed logic | flow |
+
+### Accuracy
+
+The reported VT lies within ±20 mV of the line's intercept at these corners and samples:
+
+| Corner | Nominal | 8 mismatch samples | Within ±20 mV |
+|---|---|---|---|
+| tt_027C_1v80 | −9.8 mV | −15.9 to −9.7 mV | yes |
+| ss_n40C_1v71 | −10.3 mV | −11.4 to −3.4 mV | yes |
+| ff_125C_1v89 | +13.9 mV | +11.0 to +16.3 mV | yes |
+| fs_125C_1v89 | +33.4 mV | +30.9 to +39.5 mV | no |
+| ff_n40C_1v71 | −27.3 mV | −28.3 to −25.4 mV | no |
+
+The ±20 mV of the specification therefore holds at the typical corner, slow and cold, and fast
+and hot, but not over the whole operating box. The error rises by 25 to 40 mV from 27 C to 125 C
+at every process. c1 is the code at which tap3 charges to level 24 within 200 ns, an event in weak
+inversion, while the line's intercept extrapolates the strong-inversion part of the transfer, and
+the two move apart with temperature. One knee correction, set from the three sign-off corners,
+cannot follow both, and a readout map of c1 and c2 that holds the box is still to be found. Every
+decision of the simulated conversion is deterministic, because ngspice's devices make no noise in
+a transient, so no repeatability is given here.
 
 The specification's stretch rows (nonlinearity 0.5%, VT error ±10 mV) are printed and gate
 nothing. The VT error meets ±10 mV only at the typical corner (−9.8 mV), and the nonlinearity
@@ -128,19 +153,20 @@ meets 0.5% at none.
 
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
-| Top-tap nonlinearity | ≤ 1% | 3.00% at ss (4.04% tt, 5.39% ff) | tap3 solves F(x − t3) = k·F(x) with every body on its source, so only η and n·UT move the knee at the low end of the window, and no W, L or split of the chain does. Three attempts are recorded in doc/design_notes.md |
-| Comparator offset, 8 samples | ±4 mV | −4.18 mV at ff, sample 8 (every other sample within −0.8 to +1.7 mV) | A pair of W 15 um meets it (−2.45 mV worst) but its 73 fF on tap3 spreads the VT error beyond ±20 mV. The VT error under mismatch, which includes this offset, meets ±20 mV |
+| Top-tap nonlinearity | ≤ 1% | 3.00% at ss (4.04% tt, 5.39% ff, 5.36% fs, 3.07% ff cold) | tap3 solves F(x − t3) = k·F(x) with every body on its source, so only η and n·UT move the knee at the low end of the window, and no W, L or split of the chain does. Three attempts are recorded in doc/attempts/ |
+| VT error, nominal and with mismatch | ±20 mV | +33.4 mV at fs, −27.3 mV at ff cold | K = 31 was set from the three sign-off corners, and the error drifts with temperature (see Accuracy) |
+| Comparator offset, 8 samples | ±4 mV | −4.18 mV at ff and fs, sample 8 (every other sample within −0.8 to +1.7 mV) | A pair of W 15 um meets it (−2.45 mV worst) but its 73 fF on tap3 spreads the VT error beyond ±20 mV. The VT error under mismatch includes this offset. Three attempts are recorded in doc/attempts/ |
 
 ### Plots
 
 ![tap3 against the gate](plot_transfer.png)
 
-tap3 against the gate at the three corners, with the least-squares line over VT + 0.15 V to
+tap3 against the gate at the five corners, with the least-squares line over VT + 0.15 V to
 1.2 V dashed and the two levels dotted (linearity bench, extracted, the same run).
 
 ![VT error](plot_vt_error.png)
 
-VT error with K = 31 at each corner (crosses) and each of the 8 mismatch samples (dots) (conversion
+VT error with K = 31 at each of the five corners (crosses) and each of its 8 mismatch samples (dots) (conversion
 bench, extracted, the same run).
 
 ![A calibration](plot_conversion.png)
@@ -150,8 +176,8 @@ Gate and tap3 through one calibration at tt_027C_1v80 (conversion bench, extract
 ## Power and area
 
 The sensor draws 100.7 uW at the typical corner while it converts, against 200 uW. The analog
-core takes 64.3 uW from vdd and vref over one calibration (60.1 uW at ss_n40C_1v71 and 81.0 uW at
-ff_125C_1v89), and the routed logic 36.4 uW at the typical corner with a switching activity of
+core takes 64.4 uW from vdd and vref over one calibration (60.0 uW at ss_n40C_1v71, 81.1 uW at
+ff_125C_1v89, 77.4 uW at fs_125C_1v89 and 69.5 uW at ff_n40C_1v71), and the routed logic 36.4 uW at the typical corner with a switching activity of
 0.1 (flow bench, sky130_fd_sc_hd__tt_025C_1v80). The logic is not simulated at transistor level,
 so the power row adds its flow figure, the larger of it and the 30 uW allowance, to the core's.
 While done is high the string still draws its 22 uW from vref, the logic's clock runs, and the
@@ -189,32 +215,36 @@ selected level. Load a corner's parameters with the plusarg +model_params=FILE, 
 the model bench writes (model_params.txt in its run folder). The model bench fits VT, n and Is on
 a unit device, k on the top level's DC transfer at level 72, C and the starting value on a
 transient of the top level in the logic's own sequence, the gate's time constant on the first
-step of a search, the lower trip point in place at the c1 trial and the upper one from the
-comparator's own bench, and the levels on the string. The trip points in the table below come
-from `signoff sim signoff/toltap.toml model` after the upper one moved to the comparator's bench,
-on the same netlists, and every other figure from the run named above.
+step of a search, the lower trip point from the comparator scan in place at the c1 trial, the
+upper one from the comparator's own bench, and the levels on the string. Every figure in the table
+below comes from the run named above.
 
-| Figure | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
-|---|---|---|---|
-| VT code, model / transistors | 176 / 176 | 217 / 217 | 121 / 121 |
-| c1, model / transistors | 111 / 111 | 131 / 131 | 83 / 83 |
-| c2, model / transistors | 189 / 189 | 208 / 208 | 160 / 160 |
-| tap3 at the c1 strobe, model / transistors | 113.47 / 113.41 mV | 110.45 / 110.40 mV | 111.67 / 111.44 mV |
-| tap3 at the c1 + 1 strobe, model / transistors | 116.83 / 117.55 mV | 114.13 / 114.16 mV | 115.96 / 115.37 mV |
-| VT, n and Is of a unit device | 0.556 V, 1.39, 117 nA | 0.624 V, 1.50, 96 nA | 0.478 V, 1.33, 158 nA |
-| k | 0.0194 | 0.0199 | 0.0178 |
-| C and tap3 at release | 710 fF, −48.3 mV | 730 fF, −32.9 mV | 684 fF, −37.4 mV |
-| Gate time constant | 21.5 ns | 20.7 ns | 21.7 ns |
-| Trip point at level 24 and level 72 | +1.37 mV, +0.04 mV | +0.77 mV, +0.04 mV | +1.47 mV, +0.05 mV |
+| Figure | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | fs_125C_1v89 | ff_n40C_1v71 |
+|---|---|---|---|---|---|
+| VT code, model / transistors | 176 / 176 | 217 / 217 | 121 / 121 | 150 / 150 | 198 / 198 |
+| c1, model / transistors | 111 / 111 | 131 / 131 | 83 / 83 | 97 / 97 | 122 / 122 |
+| c2, model / transistors | 189 / 189 | 208 / 208 | 160 / 160 | 173 / 173 | 200 / 200 |
+| tap3 at the c1 strobe, model / transistors | 113.47 / 113.41 mV | 110.45 / 110.39 mV | 111.67 / 111.43 mV | 111.13 / 110.81 mV | 111.24 / 111.08 mV |
+| tap3 at the c1 + 1 strobe, model / transistors | 116.83 / 117.55 mV | 114.13 / 114.16 mV | 115.96 / 115.37 mV | 115.25 / 114.91 mV | 114.55 / 114.70 mV |
+| VT, n and Is of a unit device | 0.556 V, 1.39, 117 nA | 0.624 V, 1.50, 96 nA | 0.478 V, 1.33, 158 nA | 0.540 V, 1.34, 145 nA | 0.585 V, 1.48, 117 nA |
+| k | 0.0194 | 0.0199 | 0.0178 | 0.0178 | 0.0199 |
+| Model η | 0.732 | 0.749 | 0.706 | 0.692 | 0.757 |
+| C and tap3 at release | 710 fF, −48.3 mV | 730 fF, −32.9 mV | 684 fF, −37.4 mV | 717 fF, −36.2 mV | 711 fF, −32.5 mV |
+| Gate time constant | 21.5 ns | 20.7 ns | 21.7 ns | 21.6 ns | 20.7 ns |
+| Trip point at level 24 (in place) and level 72 | +1.16 mV, +0.04 mV | +1.06 mV, +0.04 mV | +1.33 mV, +0.05 mV | +1.30 mV, +0.05 mV | +0.93 mV, +0.04 mV |
+
+The model's η is judged at the three sign-off corners only, like the transistors' η.
 
 The long records of the model are in doc/model_threshold.md (VT code against a swept threshold
 shift at each corner) and doc/model_crossing.md (the lower crossing moved across one code at ff).
 The VT code follows a threshold shift within 3.5 codes of the ideal move over ±60 mV, which is
-the quantisation of 3·c1 − c2 at the two ends of each move. Across the
-code at ff the model and the transistors disagree on c1 at 5 of 11 steps, by one code (3 VT
-codes), because in place the comparator's decision at the c1 trial is not monotonic within about
-2 mV above the level. The model therefore agrees with the transistors to ±2 codes only where
-tap3 at the c1 trial lies outside that band, as it does at the three sign-off corners.
+the quantisation of 3·c1 − c2 at the two ends of each move. Across the code at ff the model and
+the transistors disagree on c1 at 4 of 11 steps, by one code (3 VT codes). The comparator decides
+in order there, with the trip point in place at 1.27 to 1.33 mV at every step, but the model reads
+tap3 0.2 to 0.5 mV high at the c1 strobe, so it decides differently wherever the transistors' tap3
+lies that close to the trip point. At the five corners the model agrees with the transistors,
+but at tt_027C_1v80 the transistors' tap3 at the c1 strobe lies only 0.08 mV below the trip point
+and the model's 0.02 mV below it, so the agreement there has almost no margin.
 
 ## Integration
 

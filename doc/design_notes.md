@@ -298,7 +298,7 @@ gives the same figures at all five corners, and sets the truncation tolerance to
 5 ns around every strobe. A run at a 0.5 ns maximum step put tap3 at the c1 strobe 0.26 mV above
 the 5 ns run at tt, and the tolerance of 2 moves it by 0.01 mV at tt and at most 0.05 mV at any
 corner. The conversion now takes 73 to 98 CPU s, with c1, c2 and the VT code unchanged at all five
-corners and the VT error within 0.001 mV.
+corners and the VT error within 0.001 mV. The step window (Decisions at the lower crossing set by the time step) came later.
 
 The operating point leaves the comparator's SR latch balanced (q and qb at 0.78 to 0.9 V, about
 80 uA), and where the rounding happened to resolve it moved the power figure by up to 3.15 uW at
@@ -406,13 +406,27 @@ decision of the trial before lies within 0.19 mV of the one after a forced low d
 ss_n40C_1v71), so the comparator carries no history that matters, and no reset of its state was
 added. The kicks at the strobe (about 4 mV on the level node and 1.7 mV on tap3) are the same for
 either decision. They move the trip point in place to about +0.9 to +1.3 mV but put no decision
-out of order. The window costs about 12% more CPU time in the conversion.
+out of order. The window cost about 12% of the conversion's CPU time in a side-by-side run at
+tt, and the conversion with it takes 89 CPU s at tt_027C_1v80 on an idle machine (`make demo`).
 
 Two changes were tried first in the schematic at ff. 50 fF and then 100 fF on each of the latch's
 two sides made the 0.5 ns step decide in order, but the 5 ns step still flipped (+0.55 mV high,
 +1.07 low, +1.60 high, +2.12 low and +2.64 high at 100 fF), because the slower latch let the steps
 grow to 0.6 to 2 ns during regeneration. Window corners 0.1 ns apart also decided in order, but
 each point of the finer scan cost about 40 CPU s, so 0.25 ns was kept.
+
+### Model bench past its time limit on a busy machine
+With the comparator scan the model bench takes about 14 CPU minutes a corner. Five of them run
+together with an 11-step crossing record on 8 cores went past signoff's 30-minute limit for one run
+at three corners, and those rows read as not measured. The bench now has 45 minutes. In the
+clean-clone CI run each model run took 17 to 19 minutes of wall time.
+
+### Mismatch samples at the typical corner alone
+A row with samples and no corner list runs its samples at the typical corner alone. With the
+three sign-off corners dropped from the locked row vt_error_mismatch, its samples ran only at
+tt_027C_1v80, and the comparator's offset rows, whose corner list had been taken out so that they
+would run at all five corners, did the same. The offset rows now list the five corners, and the
+project's row vt_error_mismatch_corners repeats the locked row at every corner.
 
 ### Fitted capacitance of tap3
 The fitted C is 0.68 to 0.71 pF, against the 0.45 to 0.49 pF that the plan counted. M4's gate to
