@@ -178,23 +178,25 @@ every failure is on the pending list.
 One thread a run. The second column gives CPU seconds at the typical corner on an otherwise idle
 machine, measured with `time signoff sim signoff/toltap.toml BENCH --corner tt_027C_1v80
 --samples 0`. The third gives the wall time of each run inside the clean-clone CI run at commit
-aadc374, where eight runs share the 8 cores and each takes longer.
+aadc374, where eight runs share the 8 cores. The dac_path, comparator, flow and logic figures of
+the second column were measured before the box corners were added, on the same benches, and the
+model bench was not timed alone.
 
 | Bench | CPU time alone | One run inside CI | Runs in `signoff run signoff/toltap.toml` |
 |---|---|---|---|
-| conversion (one whole calibration with its reference line) | 89 s | 202 to 222 s | 45 (5 corners, and 8 mismatch samples at each) |
-| model (block runs, fits, the comparator scan, a model calibration and a transistor conversion) | | 996 to 1152 s, of which the scan 580 to 626 CPU s | 5 |
-| model_fit (the model's static fits) | 93 s | 69 to 218 s | 3, and 3 more for the model fault |
-| settling | 57 s | 72 to 97 s | 5 |
-| linearity | 6 s | 4 to 7 s | 5 |
-| dac_path | 42 s | 81 s | 1 |
-| comparator | 10 s | 12 to 16 s | 5, and 40 mismatch samples |
-| well_leakage | 4 s | 6 s | 2 |
-| flow (synthesis, placement, routing and the corner reports, on 2 cores) | 131 s | 182 s | 1 |
-| logic (logic bench and reset test) | 25 s | 35 s | 1, and 1 more for the logic fault |
+| conversion (one whole calibration with its reference line) | 89 s | 116 to 167 s | 45 (5 corners, and 8 mismatch samples at each) |
+| model (block runs, fits, the comparator scan, a model calibration and a transistor conversion) | | 891 to 1026 s, of which the scan 668 to 697 CPU s | 5 |
+| model_fit (the model's static fits) | 93 s | 43 to 146 s | 3, and 3 more for the model fault |
+| settling | 57 s | 59 to 66 s | 5 |
+| linearity | 6 s | 4 to 6 s | 5 |
+| dac_path | 42 s | 50 s | 1 |
+| comparator | 10 s | 7 to 11 s | 5, and 40 mismatch samples |
+| well_leakage | 4 s | 4 s | 2 |
+| flow (synthesis, placement, routing and the corner reports, on 2 cores) | 131 s | 115 s | 1 |
+| logic (logic bench and reset test) | 25 s | 23 s | 1, and 1 more for the logic fault |
 
 These are the drawn design's figures, with the extracted attenuator and comparator. The clean-clone
-run of `.ci/run` (fresh clone, empty HOME, CI=true) took 32.1 minutes of wall time on 8 cores, of which
+run of `.ci/run` (fresh clone, empty HOME, CI=true) took 32.1 minutes of wall time on 8 cores at commit aadc374, of which
 the configurations of the two drawn blocks took under a minute each and the unit tests about 2
 minutes. A conversion must take at most 2 CPU minutes. The first one that ran took 386 s, and the
 conversion took 166 to 184 s before it was factored with KLU and its truncation tolerance set to 2

@@ -419,7 +419,7 @@ each point of the finer scan cost about 40 CPU s, so 0.25 ns was kept.
 With the comparator scan the model bench takes about 14 CPU minutes a corner. Five of them run
 together with an 11-step crossing record on 8 cores went past signoff's 30-minute limit for one run
 at three corners, and those rows read as not measured. The bench now has 45 minutes. In the
-clean-clone CI run each model run took 17 to 19 minutes of wall time.
+clean-clone CI run each model run took 15 to 17 minutes of wall time.
 
 ### Mismatch samples at the typical corner alone
 A row with samples and no corner list runs its samples at the typical corner alone. With the
