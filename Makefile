@@ -6,7 +6,7 @@ CONFIG := signoff/toltap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_027C_1v80
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := toltap_atten toltap_comparator
+DRAWN := toltap_atten toltap_comparator toltap_dac toltap_mux
 
 .PHONY: all deps rtl generated layout plots demo test unit signoff pending gmid knee crossings \
 	model-threshold model-crossing logic flow clean
@@ -23,16 +23,14 @@ build/rtl/toltap_sar.vvp: rtl/toltap_sar.sv rtl/toltap_knee.svh
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -I rtl -o $@ $<
 
-# draw the attenuator and the comparator
+# draw the analog blocks
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/toltap_atten.gds: layout/toltap_atten.tcl spice/toltap_atten.spice
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
-	$(MAGIC) layout/toltap_atten.tcl
+	$(MAGIC) $<
 
-build/layout/toltap_comparator.gds: layout/toltap_comparator.tcl
-	mkdir -p build/layout
-	$(MAGIC) layout/toltap_comparator.tcl
+build/layout/toltap_atten.gds: spice/toltap_atten.spice
 
 # draw the datasheet's plots and layout pictures from the last whole sign-off run
 plots: deps layout

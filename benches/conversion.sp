@@ -18,8 +18,8 @@ Rclk clk_source clk 50
 Vrst rst_source 0 pwl(0 {vdd} 10n {vdd} 11n 0 {trelease} 0 {trelease+1n} {vdd})
 Rrst rst_source rst_n 50
 
-* step window from the first falling clock edge
-.param window_start=3.5u
+* step window from the first strobe, two synchroniser cycles and 250 ns after the first clock edge
+.param window_start={tclock + 2*tperiod + 250n}
 .include $ROOT/benches/step_window.spice
 
 * logic input cells

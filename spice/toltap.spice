@@ -1,8 +1,9 @@
 * Toltap top level
 
 * The code, reset, strobe and select lines arrive from the logic and leave through kit output
-* cells. Wire loads between the blocks are estimates from the floorplan. The attenuator and the
-* comparator are drawn, so their own wiring comes from their extracted netlists.
+* cells. Every analog block is drawn, so its own wiring comes from its extracted netlist. The
+* wires between the blocks are not drawn until the core is assembled, and stay here as estimates
+* from the floorplan.
 
 .subckt toltap vdd vss vref code0 code1 code2 code3 code4 code5 code6 code7 tap_rst_in strobe_in sel72_in cmp gate tap3
 
@@ -37,16 +38,23 @@ Cwell_m4 tap3 vdd 115f
 Cwell_m3 tap2 vdd 31f
 Cwell_m2 tap1 vdd 23f
 
-* estimated wire loads
+* wires between the blocks, estimated
+* gate, from the tree's output at the DAC's edge to the attenuator's gate bus
 Cwire_gate gate vss 30f
+* tap3, from the attenuator's bus to the comparator's inp pair
 Cwire_tap3 tap3 vss 8f
+* level, from the mux beside the comparator to its inn pair
 Cwire_level level vss 10f
+* levels 24 and 72, from the string's left edge across to the mux
 Cwire_lvl24 lvl24 vss 25f
 Cwire_lvl72 lvl72 vss 25f
+* strobe, reset and select, from their output cells to the comparator, attenuator and mux
 Cwire_strobe strobe vss 10f
 Cwire_rst rst vss 8f
 Cwire_sel sel72 vss 8f
+* decision, from the comparator to its input cell
 Cwire_out out vss 5f
+* code bits, from their output cells to the decoders at the DAC's far side
 Cwire_b0 b0 vss 20f
 Cwire_b1 b1 vss 20f
 Cwire_b2 b2 vss 20f

@@ -26,7 +26,7 @@ SAMPLES = 8
 SIZE = (6.0, 3.6)
 DPI = 110
 # picture widths in pixels, the comparator narrower because it stands upright
-DRAWN = {"toltap_atten": 1200, "toltap_comparator": 640}
+DRAWN = {"toltap_atten": 1200, "toltap_comparator": 640, "toltap_dac": 1200, "toltap_mux": 400}
 
 
 def progress(text):

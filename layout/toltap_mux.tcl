@@ -1,0 +1,220 @@
+# Toltap level mux layout
+
+set output build/layout/toltap_mux.gds
+puts "toltap_mux: drawing"
+
+cellname create toltap_mux
+load toltap_mux
+snap internal
+
+# Set the box and paint, in microns
+proc area {x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Stack vias from metal 1 to metal 3 on a metal 2 pad
+proc stack {x y} {
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via1 $x $y
+    via2 $x $y
+}
+
+proc hm1 {y x1 x2} {rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]}
+proc vm1 {x y1 y2} {rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2}
+
+# Draw metal 2 tracks along x and metal 3 columns along y, 0.2 um past their ends
+proc track {y x1 x2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    rect m2 [expr {$x1 - 0.2}] [expr {$y - 0.15}] [expr {$x2 + 0.2}] [expr {$y + 0.15}]
+}
+
+proc column {x y1 y2} {
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+}
+
+# Draw a tap rail of diffusion, contacts, local interconnect and metal 1
+proc rail {kind y x1 x2} {
+    if {$kind eq "n"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
+    rect $diff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect $cont [expr {$x1 + 0.15}] [expr {$y - 0.085}] [expr {$x2 - 0.15}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.05}] [expr {$y - 0.1}] [expr {$x2 - 0.05}] [expr {$y + 0.1}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
+}
+
+# Place one generated device with its channel centred on (x, y). The generator centres
+# the cell on its bounding box, so a gate contact on one end only moves the channel.
+proc device {name type w l x y top bottom} {
+    global strip half strap centre
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+        w $w l $l nf 1 guard 0 topc $top botc $bottom]
+    load toltap_mux
+    set shift [expr {($type eq "pfet" ? 0.18 : 0.155) * ($bottom - $top)}]
+    area $x [expr {$y - $shift}] $x [expr {$y - $shift}]
+    getcell $cell child 0 0
+    identify $name
+    set strip($name) [expr {$l / 2.0 + 0.145}]
+    set half($name) [expr {$w / 2.0}]
+    set strap($name) [expr {$w / 2.0 + ($type eq "pfet" ? 0.32 : 0.275)}]
+    set centre($name) [list $x $y]
+}
+
+# Find the x of a source or drain strip, L or R
+proc sx {name side} {
+    global strip centre
+    set x [lindex $centre($name) 0]
+    if {$side eq "L"} {return [expr {$x - $strip($name)}]}
+    return [expr {$x + $strip($name)}]
+}
+
+proc top {name} {global half centre; expr {[lindex $centre($name) 1] + $half($name)}}
+proc bottom {name} {global half centre; expr {[lindex $centre($name) 1] - $half($name)}}
+
+# Find the y of a gate strap, top (T) or bottom (B)
+proc gy {name side} {
+    global strap centre
+    set y [lindex $centre($name) 1]
+    if {$side eq "T"} {return [expr {$y + $strap($name)}]}
+    return [expr {$y - $strap($name)}]
+}
+
+# Put a via on a gate strap at y through a pad that runs away from the channel
+proc gate {name side y} {
+    set x [lindex $::centre($name) 0]
+    set strap [gy $name $side]
+    if {$side eq "T"} {
+        rect m1 [expr {$x - 0.13}] [expr {$strap - 0.115}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$strap + 0.115}]
+    }
+    via1 $x $y
+}
+
+# Extend a strip to y
+proc tie {name side y} {
+    set x [sx $name $side]
+    if {$y > [top $name]} {
+        vm1 $x [expr {[top $name] - 0.2}] $y
+    } else {
+        vm1 $x $y [expr {[bottom $name] + 0.2}]
+    }
+}
+
+# Set the rows, the switch columns and the heights of the tracks
+set yn 0.0
+set yp 3.4
+set xs 0.75
+set xi 3.2
+set riser 2.4
+set column72 4.0
+set left -2.2
+set right 4.6
+lassign {1.1 1.7 2.3} ytaps ylevel yout
+lassign {-1.1 -1.55 4.545 5.0} select_bottom inverse_bottom inverse_top select_top
+set vddy 5.5
+set vssy -2.1
+
+# Place the switches mirrored about x = 0, level strips facing each other. The two
+# switches are the same devices in mirror image, so that the charge each injects into
+# the level at a select edge matches the other's.
+puts "toltap_mux: switches"
+device XN24 nfet 1.5 0.4 -$xs $yn 0 1
+device XN72 nfet 1.5 0.4 $xs $yn 0 1
+device XP24 pfet 1.5 0.4 -$xs $yp 1 0
+device XP72 pfet 1.5 0.4 $xs $yp 1 0
+
+# Place the select inverter beside the level 72 switch
+puts "toltap_mux: select inverter"
+device XIN nfet 0.75 0.17 $xi $yn 1 0
+device XIP pfet 1.5 0.17 $xi $yp 0 1
+
+# Paint the n-well, then the tap rails
+rect nwell -1.8 2.2 4.3 6.1
+rail n $vddy -1.5 3.9
+rail p $vssy -1.5 3.9
+
+# Join each switch's strips across the gap, level inside and the taps outside
+foreach {nfet pfet} {XN24 XP24 XN72 XP72} {
+    foreach side {L R} {vm1 [sx $nfet $side] [expr {[top $nfet] - 0.2}] [expr {[bottom $pfet] + 0.2}]}
+}
+
+# Join the level strips and take the level out to the left edge on a short metal 2 track
+rect m1 [expr {[sx XN24 R] - 0.115}] [expr {$ylevel - 0.16}] [expr {[sx XN72 L] + 0.115}] [expr {$ylevel + 0.16}]
+via1 0 $ylevel
+track $ylevel $left 0
+
+# Take the taps out to their own edges
+via1 [sx XN24 L] $ytaps
+track $ytaps $left [sx XN24 L]
+via1 [sx XN72 R] $ytaps
+track $ytaps [sx XN72 R] $right
+
+# Tie the inverter sources to the rails
+tie XIN R $vssy
+tie XIP R $vddy
+
+# Join the inverter drains on a riser clear of the gate line
+set yb [bottom XIP]
+rect m1 [expr {$riser - 0.115}] $yb [expr {[sx XIP L] + 0.115}] [expr {$yb + 0.23}]
+set yt [top XIN]
+rect m1 [expr {$riser - 0.115}] [expr {$yt - 0.23}] [expr {[sx XIN L] + 0.115}] $yt
+vm1 $riser [expr {$yt - 0.23}] [expr {$yb + 0.23}]
+stack $riser $yout
+
+# Join the inverter gates and bring sel72 in from its column
+vm1 $xi [gy XIN T] [gy XIP B]
+via1 $xi $ylevel
+track $ylevel $xi $column72
+via2 $column72 $ylevel
+
+# Route the switch gates: sel72 to XN72 and XP24, sel72n to XN24 and XP72
+puts "toltap_mux: select wiring"
+gate XN72 B $select_bottom
+gate XN24 B $inverse_bottom
+gate XP72 T $inverse_top
+gate XP24 T $select_top
+track $select_bottom $xs $column72
+track $inverse_bottom -$xs $riser
+track $inverse_top $xs $riser
+track $select_top -$xs $column72
+column $riser $inverse_bottom $inverse_top
+foreach y [list $inverse_bottom $inverse_top] {via2 $riser $y}
+column $column72 $select_bottom $select_top
+foreach y [list $select_bottom $select_top] {via2 $column72 $y}
+
+# Label the ports on metal
+puts "toltap_mux: ports"
+set index 0
+foreach {name layer x1 y1 x2 y2} [list \
+    vdd m1 -1.5 [expr {$vddy - 0.145}] -1.1 [expr {$vddy + 0.145}] \
+    vss m1 -1.5 [expr {$vssy - 0.145}] -1.1 [expr {$vssy + 0.145}] \
+    lvl24 m2 [expr {$left - 0.2}] [expr {$ytaps - 0.15}] [expr {$left + 0.2}] [expr {$ytaps + 0.15}] \
+    lvl72 m2 [expr {$right - 0.2}] [expr {$ytaps - 0.15}] [expr {$right + 0.2}] [expr {$ytaps + 0.15}] \
+    sel72 m3 [expr {$column72 - 0.2}] 2.8 [expr {$column72 + 0.2}] 3.2 \
+    level m2 [expr {$left - 0.2}] [expr {$ylevel - 0.15}] [expr {$left + 0.2}] [expr {$ylevel + 0.15}]] {
+    area $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make [incr index]
+}
+
+# Write the GDS
+select top cell
+file mkdir [file dirname $output]
+gds write $output
+puts "toltap_mux: wrote $output"
+quit -noprompt
