@@ -31,6 +31,7 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $<
 
 build/layout/toltap_atten.gds: spice/toltap_atten.spice
+build/layout/toltap_comparator.gds build/layout/toltap_mux.gds: layout/paint.tcl
 
 # draw the datasheet's plots and layout pictures from the last whole sign-off run
 plots: deps layout

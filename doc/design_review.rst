@@ -220,8 +220,8 @@ budget) were then worked through by hand.
      - The sign-off gains fs_125C_1v89 (low passives) and ff_n40C_1v71 (high passives), and
        every row without its own corner list runs there. The VT rows at the two new corners
        stay on the pending list until the readout holds them.
-     - vt_error, vt_error_mismatch_corners and model_agreement at five corners, pending lines
-       of the VT rows
+     - vt_error, vt_error_mismatch and model_agreement at five corners, pending lines of the
+       VT rows
    * - 21
      - The model's η row (0.70 to 0.75) had no corner list, so with five corners it would run
        where the transistors' own η is 0.69 and 0.76, fail on a clean design, and leave the
@@ -241,8 +241,8 @@ budget) were then worked through by hand.
        of c1 and c2 included, keeps the weight on c2 within ±2, and reports its figures between
        the corners. Until a map holds the box, the VT rows at the box corners stay pending, and
        without one they take the route of a row out of reach with three records.
-     - pending lines toltap:spec:vt_error and toltap:spec:vt_error_mismatch_corners (the box
-       corners), model_agreement
+     - pending lines toltap:spec:vt_error and toltap:spec:vt_error_mismatch (the box corners),
+       model_agreement
    * - 23
      - The comparator's trip point at the lower crossing moved by up to 2 mV with the decision
        of the trial before. At ff_125C_1v89 the c1 + 1 trial follows a high decision and the
@@ -260,8 +260,8 @@ budget) were then worked through by hand.
        0.5 ns step, so the verdict hung on the simulator's step.
      - medium
      - The latch regenerates with a time constant of about 0.15 ns, and steps of 0.25 to
-       0.6 ns flipped its growing difference from step to step. The conversion holds the step
-       near 25 ps for 6 ns after every falling clock edge, and the scan after every strobe. The scan runs at
+       0.6 ns flipped its growing difference from step to step. The conversion and the scan
+       hold the step near 25 ps for 6 ns after every strobe. The scan runs at
        that step and at one ten times finer, and every decision must be the same at both steps
        and monotonic in tap3 less the level.
      - comparator_scan_disorder row (model bench, five corners)

@@ -6,7 +6,7 @@ whose top tap follows η·(Vg − VT). A comparator compares that tap with two l
 string, level 24 (112.5 mV) and level 72 (337.5 mV), and SAR logic finds the codes c1 and c2 at
 which the tap crosses each of them. Because the levels are in a ratio of exactly three, the
 two-point code 3·c1 − c2 + 1 reads VT in steps of vref/512 (2.34375 mV) with η cancelled, and the
-logic adds a fixed knee correction of K = 31 codes to it (see Knee correction).
+logic adds a fixed knee correction of K = 28 codes to it (see Knee correction).
 
 ```
                  vref (1.2 V)
@@ -24,12 +24,13 @@ takes three cycles of the 10 MHz clock (reset and step, settle, compare), and a 
 
 ## Results
 
-The attenuator and the comparator are drawn (layout/), and every whole-circuit figure below
-simulates their extracted netlists (capacitance only), with the DAC, the mux and the kit cells as
-schematics and the top level's wire loads and well junctions. The Source column says which netlist
-or model made each figure. The figures come from one clean-clone run of `.ci/run` on this machine
-at commit aadc374 (the sign-off of signoff/toltap.toml inside it), with the knee correction at
-K = 31 codes, and the bench that made each is named in the last column. fs is fs_125C_1v89 (low
+Every analog block is drawn (layout/), and every whole-circuit figure below simulates the
+extracted netlists of the attenuator, the comparator, the DAC and the mux (capacitance only), with
+the kit cells as schematics and the top level's wire loads between the blocks and well junctions.
+The Source column says which netlist or model made each figure. The figures come from one
+clean-clone run of `.ci/run` on this machine at commit CI_COMMIT (the sign-off of
+signoff/toltap.toml inside it), with the knee correction at K = 28 codes, and the bench that made
+each is named in the last column. fs is fs_125C_1v89 (low
 passives) and ff cold is ff_n40C_1v71 (high passives), the two corners of the operating box where
 the VT error drifts furthest. The model rows compare the real-number model, fitted at each corner
 in the model bench, with a transistor conversion in the same bench. The logic rows come from the
@@ -41,19 +42,19 @@ doc/datasheet.md gives the same table with the plots, the pins and the timing.
 | Top-tap nonlinearity | ≤ 1% | 4.04% | 3.00% | 5.39% | 5.36% | 3.07% | extracted | linearity |
 | Top-tap η | 0.70 to 0.75 | 0.732 | 0.744 | 0.704 | | | extracted | linearity |
 | Upper-crossing headroom | ≥ 5 codes | 67.4 | 47.8 | 94.7 | 82.4 | 55.8 | extracted | linearity |
-| Settling, gate and tap at the strobe | ≤ 1 mV | 0.012 mV | 0.083 mV | 0.122 mV | 0.031 mV | 0.029 mV | extracted | settling |
+| Settling, gate and tap at the strobe | ≤ 1 mV | 0.124 mV | 0.352 mV | 0.255 mV | 0.100 mV | 0.200 mV | extracted | settling |
 | Calibration cycles | ≤ 64 | 51.3 | 51.3 | 51.3 | 51.3 | 51.3 | extracted | conversion |
-| VT error, with K = 31 | ±20 mV | −9.8 mV | −10.3 mV | +13.9 mV | +33.4 mV | −27.3 mV | extracted | conversion |
-| VT error, 8 mismatch samples, with K = 31 | ±20 mV | −15.9 to −9.7 mV | −11.4 to −3.4 mV | +11.0 to +16.3 mV | +30.9 to +39.5 mV | −28.3 to −25.4 mV | extracted | conversion |
+| VT error, with K = 28 | ±20 mV | −16.8 mV | −17.3 mV | +6.9 mV | +26.4 mV | −34.4 mV | extracted | conversion |
+| VT error, 8 mismatch samples, with K = 28 | ±20 mV | −21.4 to −11.9 mV | −16.2 to −9.0 mV | −1.3 to +9.7 mV | +26.4 to +32.7 mV | −34.1 to −26.6 mV | extracted | conversion |
 | Two-point VT error, without K | | −82.4 mV | −82.9 mV | −58.7 mV | −39.2 mV | −100.0 mV | extracted | conversion |
-| Power, with 36.4 uW of routed logic | ≤ 200 uW | 100.8 uW | | | | | extracted, routed logic | conversion |
+| Power, with 36.4 uW of routed logic | ≤ 200 uW | 104.8 uW | | | | | extracted, routed logic | conversion |
 | Comparator delay, ±0.5 mV | ≤ 20 ns | 2.82 ns | 4.19 ns | 2.04 ns | 2.18 ns | 3.29 ns | extracted | comparator |
 | Comparator offset, 8 samples, 0.1125 V | ±4 mV | −3.99 to +1.66 mV | −3.99 to +1.65 mV | −4.13 to +1.60 mV | −4.13 to +1.60 mV | −4.09 to +1.65 mV | extracted | comparator |
 | Comparator offset, 8 samples, 0.3375 V | ±4 mV | −4.04 to +1.66 mV | −4.04 to +1.65 mV | −4.18 to +1.60 mV | −4.18 to +1.60 mV | −4.12 to +1.65 mV | extracted | comparator |
-| DAC path resistance, codes 96 to 255 | ≤ 60 kΩ | | 41.1 kΩ | | | | schematic | dac_path |
+| DAC path resistance, codes 96 to 255 | ≤ 60 kΩ | | 41.1 kΩ | | | | extracted | dac_path |
 | tap3 shift from well leakage at the c1 strobe | ±0.3 mV | | | 0.098 mV | 0.109 mV | | extracted | well_leakage |
 | Comparator decisions out of order in place, c1 and c1 + 1 trials | 0 | 0 | 0 | 0 | 0 | 0 | extracted | model (scan) |
-| Trip point after a high less after a low decision | ±0.3 mV | +0.001 mV | −0.188 mV | −0.053 mV | +0.019 mV | −0.001 mV | extracted | model (scan) |
+| Trip point after a high less after a low decision | ±0.3 mV | +0.004 mV | −0.004 mV | −0.051 mV | +0.017 mV | −0.003 mV | extracted | model (scan) |
 | Model VT code less the transistor VT code | ±2 codes | 0 | 0 | 0 | 0 | 0 | model, extracted | model |
 | Model η | 0.70 to 0.75 | 0.732 | 0.749 | 0.706 | | | model | model_fit |
 | Logic bench failures, 55 calibrations | 0 | 0 | | | | | RTL and model | logic |
@@ -63,23 +64,26 @@ doc/datasheet.md gives the same table with the plots, the pins and the timing.
 
 η runs at the three sign-off corners only, because it drifts from about 0.69 to 0.76 over the
 operating box (0.685 at fs and 0.757 at ff cold in the linearity bench), and the headroom row
-judges the upper crossing there instead. The locked row vt_error_mismatch runs its samples at the
-typical corner alone, so the project's row vt_error_mismatch_corners repeats it at every corner.
+judges the upper crossing there instead.
 
-The drawn blocks pass DRC and LVS in their own configurations, signoff/toltap_atten.toml and
-signoff/toltap_comparator.toml, each with one row on the block alone at the five corners (η at the
-three sign-off corners).
+The drawn blocks pass DRC and LVS in their own configurations, signoff/toltap_atten.toml,
+signoff/toltap_comparator.toml, signoff/toltap_dac.toml and signoff/toltap_mux.toml, each with one
+row on the block alone at the five corners (η at the three sign-off corners, the DAC's path at
+ss_n40C_1v71).
 
 | Block | Area | Wiring | Own row, tt / ss / ff / fs / ff cold |
 |---|---|---|---|
 | toltap_atten | 106.9 × 33.4 um (3570 um²) | 625 fF | η 0.732 / 0.744 / 0.704 |
 | toltap_comparator | 46.8 × 108.6 um (5081 um²) | 254 fF | delay 2.81 / 4.21 / 2.03 / 2.18 / 3.30 ns |
+| toltap_dac | 257.1 × 127.3 um (32733 um²) | 5135 fF | path 41.1 kΩ at ss |
+| toltap_mux | 7.2 × 8.6 um (62 um²) | 12 fF | on resistance 1.63 / 1.50 / 1.93 / 2.20 / 1.26 kΩ |
 
 Rows that are not met are listed in `signoff/pending` with their reasons. The nonlinearity row is
 out of reach in this architecture, because the lower end of the fit window lies on the subthreshold
 floor of the attenuator chain, which no sizing moves (doc/attempts/ holds the three attempts). The
-VT error holds ±20 mV at tt, ss and ff with their samples, but not at the two box corners, where
-K = 31, set from the three sign-off corners, leaves +33.4 mV and −27.3 mV. The error rises with
+VT error holds ±20 mV at tt, ss and ff, but not at the two box corners, where K = 28, set from
+all five corners and their samples, leaves +26.4 mV and −34.4 mV, nor at two of the eight samples
+at tt (−21.4 mV). The error rises with
 temperature at every process, because c1 is a charging event in weak inversion while the line's
 intercept extrapolates strong inversion, and a readout map of c1 and c2 that holds the box is the
 next step. The comparator's offset misses ±4 mV at one mismatch sample by up to 0.18 mV. A wider
@@ -94,10 +98,12 @@ The logic adds one fixed correction K, the same for every corner and die, and re
 VT = 3·c1 − c2 + 1 + K, clamped at 0 and at 1023. K is the parameter KNEE_CODES of toltap_sar, and
 its value sits in rtl/toltap_knee.svh.
 
-K was set once from the extracted core. `make knee RUN="..."` collects the two-point errors of the
+K is set from the extracted core. `make knee RUN="..."` collects the two-point errors of the
 last `signoff run signoff/toltap.toml` into doc/knee_record.csv, with the run's description, and
 tools/knee_correction.py writes the K that moves the midpoint of the smallest and largest error to
-zero. The recorded run gave −88.6 to −56.3 mV over 27 conversions, so K = 31 codes (72.7 mV).
+zero. The recorded run, with every analog block extracted, gave −100.0 to −33.0 mV over 45
+conversions at the five corners, so K = 28 codes (65.6 mV). The run before it, with the DAC and
+the mux as schematics, gave −88.6 to −56.3 mV over the three sign-off corners and K = 31.
 K holds only at the 10 MHz clock, because c1 depends on the 200 ns of charging. Set K = 0 to get
 the two-point arithmetic of the specification, which stays readable as c1 and c2.
 
@@ -207,7 +213,7 @@ conversion took 166 to 184 s before it was factored with KLU and its truncation 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and toltap.spice, the top level with wire loads |
-| layout/ | the Magic scripts that draw the attenuator and the comparator into build/layout/ |
+| layout/ | the Magic scripts that draw the four analog blocks into build/layout/, and their shared painting procs |
 | rtl/ | the sequencer, its knee correction and the real-number model |
 | benches/ | the ngspice decks, the logic bench and reset test, and the model's calibration testbench |
 | flow/ | the OpenROAD flow's configuration and constraints for the sequencer, and the script that runs it |

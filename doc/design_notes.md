@@ -206,6 +206,26 @@ VT error grows from 1.9 to about 2.5 mV at 3 sigma.
 An operating point and an AC run at each of 160 codes took 108 CPU seconds. With KLU and the AC
 run's own operating point it takes about 37.
 
+### Routing channel under the first drawn string
+The first drawing of the DAC placed the string's eight rows above the 72 tracks that lead to the
+tree, and took each group's first-level output down a channel about 100 um tall that held
+nothing else. The block covered 59,228 um², and each first-level output carried 29 to 49 fF of
+wire. The outputs now run on metal4 over the rows, each at its own track's height, to one drop
+column at the string's edge, so the block covers 32,733 um² and the outputs carry 15 to 38 fF.
+Neighbouring metal4 tracks couple by about 10 fF each, which leaves the outputs of the left-hand
+groups about 20 fF above those on the right.
+
+### Notches at via pads
+A via pad wider than the wire that it ends on left gaps of about 0.04 um beside a neighbouring pad
+on the same net, which both DRC decks report as metal spacing: metal1 between a select line's via
+and a gate contact in the tree, metal1 between a pad and a narrower bar in the mux, and metal3
+between the via3 pads of two first-level outputs 0.7 um apart. The wires are now as wide as their
+pads, or the gap between two pads is filled.
+
+### Labels on via pads
+Magic moves a label that sits on a via's pad onto the via layer, while sign-off wants every port
+labelled on metal. Every label of the DAC and the mux sits on plain metal beside its via.
+
 ## Whole sensor
 
 ### One analysis per run with d_cosim
@@ -318,6 +338,17 @@ These were tried at tt and dropped:
 | shorter stairs | tap3 still moves by 3.2 mV after 100 ns on the 0.640 V stair, inside the window at ff |
 
 The settling bench also factors with KLU, 56.6 CPU s instead of 87.5 s at tt with the same figures.
+
+### Conversion past 2 CPU minutes with the extracted DAC
+The DAC's extraction adds 6,912 coupling capacitors to the conversion's netlist, 1,688 of them
+under 0.01 fF. In one set of three runs at tt_027C_1v80 sharing the machine, the conversion took
+127 CPU s with the DAC's schematic, 158 s with the extracted DAC less its coupling capacitors under
+0.1 fF, and 164 s with every coupling capacitor moved to ground, so neither the many small
+capacitors nor the coupling itself is the cost. In a second set of two, the extracted DAC and mux took 147 s with the step
+window after every falling clock edge and 119 s with the window after each strobe alone, with the
+same codes. The window now follows the strobes alone, because only the StrongARM's regeneration
+needs the short step, and the edges where the tap is released or nothing happens had two thirds of
+the windows. The extraction is the sign-off's own, so its small capacitors stay.
 
 ### Reset never reached the logic with the clock stopped
 With rst_n low from time zero and no clock edge before its release, Icarus saw no falling edge
