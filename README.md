@@ -28,7 +28,7 @@ Every analog block is drawn (layout/), and every whole-circuit figure below simu
 extracted netlists of the attenuator, the comparator, the DAC and the mux (capacitance only), with
 the kit cells as schematics and the top level's wire loads between the blocks and well junctions.
 The Source column says which netlist or model made each figure. The figures come from one
-clean-clone run of `.ci/run` on this machine at commit CI_COMMIT (the sign-off of
+clean-clone run of `.ci/run` on this machine at commit eef7279 (the sign-off of
 signoff/toltap.toml inside it), with the knee correction at K = 28 codes, and the bench that made
 each is named in the last column. fs is fs_125C_1v89 (low
 passives) and ff cold is ff_n40C_1v71 (high passives), the two corners of the operating box where
@@ -181,32 +181,38 @@ every failure is on the pending list.
 
 ## CPU time
 
-One thread a run. The second column gives CPU seconds at the typical corner on an otherwise idle
-machine, measured with `time signoff sim signoff/toltap.toml BENCH --corner tt_027C_1v80
---samples 0`. The third gives the wall time of each run inside the clean-clone CI run at commit
-aadc374, where eight runs share the 8 cores. The dac_path, comparator, flow and logic figures of
-the second column were measured before the box corners were added, on the same benches, and the
-model bench was not timed alone.
+One thread a run. The second column gives the time of `time signoff sim signoff/toltap.toml
+BENCH --corner tt_027C_1v80 --samples 0` on an otherwise idle machine, which includes the
+extraction of the four drawn blocks. The third gives the wall time of each run inside the
+clean-clone CI run at commit eef7279, where eight runs share the 8 cores. The comparator, flow,
+logic, linearity and well_leakage figures of the second column were measured before the DAC and
+the mux were drawn, and the model bench was not timed alone.
 
-| Bench | CPU time alone | One run inside CI | Runs in `signoff run signoff/toltap.toml` |
+| Bench | Alone | One run inside CI | Runs in `signoff run signoff/toltap.toml` |
 |---|---|---|---|
-| conversion (one whole calibration with its reference line) | 89 s | 116 to 167 s | 45 (5 corners, and 8 mismatch samples at each) |
-| model (block runs, fits, the comparator scan, a model calibration and a transistor conversion) | | 891 to 1026 s, of which the scan 668 to 697 CPU s | 5 |
-| model_fit (the model's static fits) | 93 s | 43 to 146 s | 3, and 3 more for the model fault |
-| settling | 57 s | 59 to 66 s | 5 |
-| linearity | 6 s | 4 to 6 s | 5 |
-| dac_path | 42 s | 50 s | 1 |
+| conversion (one whole calibration with its reference line) | 121 s, of which ngspice 116 s | 150 to 176 s | 45 (5 corners, and 8 mismatch samples at each) |
+| model (block runs, fits, the comparator scan, a model calibration and a transistor conversion) | | 1303 to 1505 s, of which the scan 1034 to 1084 CPU s | 5 |
+| model_fit (the model's static fits) | 147 s | 61 to 182 s | 3, and 3 more for the model fault |
+| settling | 86 s | 89 to 99 s | 5 |
+| linearity | 6 s | 4 to 5 s | 5 |
+| dac_path | 54 s | 65 s | 1 |
 | comparator | 10 s | 7 to 11 s | 5, and 40 mismatch samples |
-| well_leakage | 4 s | 4 s | 2 |
-| flow (synthesis, placement, routing and the corner reports, on 2 cores) | 131 s | 115 s | 1 |
-| logic (logic bench and reset test) | 25 s | 23 s | 1, and 1 more for the logic fault |
+| well_leakage | 4 s | 5 s | 2 |
+| flow (synthesis, placement, routing and the corner reports, on 2 cores) | 131 s | 103 s | 1 |
+| logic (logic bench and reset test) | 24 s | 30 s | 1, and 1 more for the logic fault |
 
-These are the drawn design's figures, with the extracted attenuator and comparator. The clean-clone
-run of `.ci/run` (fresh clone, empty HOME, CI=true) took 32.1 minutes of wall time on 8 cores at commit aadc374, of which
-the configurations of the two drawn blocks took under a minute each and the unit tests about 2
-minutes. A conversion must take at most 2 CPU minutes. The first one that ran took 386 s, and the
-conversion took 166 to 184 s before it was factored with KLU and its truncation tolerance set to 2
-(see doc/design_notes.md). On a 2-core machine expect about 90 minutes.
+The clean-clone run of `.ci/run` (fresh clone, empty HOME, CI=true) took 51.2 minutes of wall
+time and 281 CPU minutes on 8 cores at commit eef7279. The sign-off of signoff/toltap.toml took
+48 minutes of it (40 for its benches, 7 for the planted faults), the four drawn blocks'
+configurations about 3 minutes together and the unit tests 1.5 minutes. That is over the 35
+minutes that the plan allows. Every bench that simulates the DAC now does so from its extracted
+netlist, which adds about a quarter to each run's time, and the model bench's comparator scan grew
+the most (from about 680 to about 1060 CPU s a corner). signoff starts the model runs after the
+conversions, so the five long model runs set the end of the sign-off. A conversion must take at
+most 2 CPU minutes. In two runs that shared the machine it took 147 s with the extracted DAC and
+the step window after every falling clock edge, and 119 s with the window after each strobe
+alone, which the bench now uses (see doc/design_notes.md). On
+a 2-core machine the 281 CPU minutes would need about 140 minutes, past CI's 120-minute limit.
 
 ## Layout of the project
 

@@ -57,9 +57,12 @@ floor" in "Toltap design notes"), so it is recorded as missed at every case.
 
 ## Results
 
-Every figure below simulates the drawn attenuator and comparator from their extracted netlists,
-with the DAC, mux and kit cells as schematics, in the design as it is now: 4, 6, 10 and 102 units
-with a 12 um reset switch, the comparator's pair at W = 10 um and string segments of 1 um body.
+The comparator and linearity rows simulate the drawn attenuator and comparator from their
+extracted netlists, with the DAC, mux and kit cells as schematics: 4, 6, 10 and 102 units with a
+12 um reset switch, the comparator's pair at W = 10 um and string segments of 1 um body. The
+dac_path and settling rows come from a later run with the DAC and the mux drawn as well, so every
+analog block is extracted there, `python3 -m tools.crossings --jobs 5 --bench settling --bench
+dac_path` at eef7279.
 They come from two runs of the script on this machine, `python3 -m tools.crossings --jobs 2
 --bench dac_path --bench linearity` and `python3 -m tools.crossings --jobs 2 --bench comparator
 --bench settling --bench dac_path`, and each row gives the command of its run. The dac_path rows
@@ -73,16 +76,16 @@ those of the second.
 | comparator | ff, 125 C, 1.71 V | `signoff sim tools/crossings.toml comparator --corner ff_125C_1v89 --samples 0 --at vdd=1.71` | delay 2.56 ns, offset 0.055 mV, power 30.0 uW | met |
 | comparator | ss, low res and cap | `signoff sim tools/crossings.toml comparator --corner ss_n40C_1v71_rclow --samples 0` | delay 4.16 ns, offset 0.039 mV, power 22.8 uW | met |
 | comparator | ff, high res and cap | `signoff sim tools/crossings.toml comparator --corner ff_125C_1v89_rchigh --samples 0` | delay 2.06 ns, offset 0.055 mV, power 32.5 uW | met |
-| dac_path | ss, −40 C, 1.71 V | `signoff sim tools/crossings.toml dac_path --corner ss_n40C_1v71 --samples 0` | path 41.1 kΩ at code 204, gate 0.523 pF, τ 25.6 ns | met |
-| dac_path | ss, −40 C, 1.89 V | `signoff sim tools/crossings.toml dac_path --corner ss_n40C_1v71 --samples 0 --at vdd=1.89` | path 24.6 kΩ at code 167, gate 0.534 pF, τ 24.5 ns | met |
-| dac_path | ff, 125 C, 1.71 V | `signoff sim tools/crossings.toml dac_path --corner ff_125C_1v89 --samples 0 --at vdd=1.71` | path 24.0 kΩ at code 153, gate 0.503 pF, τ 21.5 ns | met |
-| dac_path | ss, low res and cap | `signoff sim tools/crossings.toml dac_path --corner ss_n40C_1v71_rclow --samples 0` | path 38.3 kΩ at code 205, gate 0.523 pF, τ 20.1 ns | met |
-| dac_path | ff, high res and cap | `signoff sim tools/crossings.toml dac_path --corner ff_125C_1v89_rchigh --samples 0` | path 26.8 kΩ at code 137, gate 0.512 pF, τ 27.0 ns | met |
-| settling | ss, −40 C, 1.71 V | `signoff sim tools/crossings.toml settling --corner ss_n40C_1v71 --samples 0` | 0.083 mV (gate 0.083, tap 0.050), reset hold 13.1% | met |
-| settling | ss, −40 C, 1.89 V | `signoff sim tools/crossings.toml settling --corner ss_n40C_1v71 --samples 0 --at vdd=1.89` | 0.048 mV (gate 0.048, tap 0.020), reset hold 13.1% | met |
-| settling | ff, 125 C, 1.71 V | `signoff sim tools/crossings.toml settling --corner ff_125C_1v89 --samples 0 --at vdd=1.71` | 0.157 mV (gate 0.157, tap −0.059), reset hold 19.3% | met |
-| settling | ss, low res and cap | `signoff sim tools/crossings.toml settling --corner ss_n40C_1v71_rclow --samples 0` | 0.019 mV (gate 0.019, tap 0.010), reset hold 13.1% | met |
-| settling | ff, high res and cap | `signoff sim tools/crossings.toml settling --corner ff_125C_1v89_rchigh --samples 0` | 0.282 mV (gate 0.282, tap 0.107), reset hold 18.3% | met |
+| dac_path | ss, −40 C, 1.71 V | `signoff sim tools/crossings.toml dac_path --corner ss_n40C_1v71 --samples 0` | path 41.1 kΩ at code 204, gate 0.533 pF, τ 30.9 ns | met |
+| dac_path | ss, −40 C, 1.89 V | `signoff sim tools/crossings.toml dac_path --corner ss_n40C_1v71 --samples 0 --at vdd=1.89` | path 24.6 kΩ at code 167, gate 0.544 pF, τ 30.3 ns | met |
+| dac_path | ff, 125 C, 1.71 V | `signoff sim tools/crossings.toml dac_path --corner ff_125C_1v89 --samples 0 --at vdd=1.71` | path 24.0 kΩ at code 153, gate 0.513 pF, τ 25.5 ns | met |
+| dac_path | ss, low res and cap | `signoff sim tools/crossings.toml dac_path --corner ss_n40C_1v71_rclow --samples 0` | path 38.3 kΩ at code 205, gate 0.533 pF, τ 23.8 ns | met |
+| dac_path | ff, high res and cap | `signoff sim tools/crossings.toml dac_path --corner ff_125C_1v89_rchigh --samples 0` | path 26.8 kΩ at code 137, gate 0.522 pF, τ 32.9 ns | met |
+| settling | ss, −40 C, 1.71 V | `signoff sim tools/crossings.toml settling --corner ss_n40C_1v71 --samples 0` | 0.352 mV (gate 0.352, tap 0.204), reset hold 13.0% | met |
+| settling | ss, −40 C, 1.89 V | `signoff sim tools/crossings.toml settling --corner ss_n40C_1v71 --samples 0 --at vdd=1.89` | 0.216 mV (gate 0.216, tap 0.118), reset hold 13.1% | met |
+| settling | ff, 125 C, 1.71 V | `signoff sim tools/crossings.toml settling --corner ff_125C_1v89 --samples 0 --at vdd=1.71` | 0.297 mV (gate 0.297, tap 0.054), reset hold 19.2% | met |
+| settling | ss, low res and cap | `signoff sim tools/crossings.toml settling --corner ss_n40C_1v71_rclow --samples 0` | 0.065 mV (gate 0.065, tap 0.041), reset hold 13.0% | met |
+| settling | ff, high res and cap | `signoff sim tools/crossings.toml settling --corner ff_125C_1v89_rchigh --samples 0` | 0.818 mV (gate 0.818, tap 0.300), reset hold 18.3% | met |
 | linearity | ss, −40 C, 1.71 V | `signoff sim tools/crossings.toml linearity --corner ss_n40C_1v71 --samples 0` | η 0.7436, headroom 47.8 codes, nonlinearity 3.00% | η and headroom met |
 | linearity | ss, −40 C, 1.89 V | `signoff sim tools/crossings.toml linearity --corner ss_n40C_1v71 --samples 0 --at vdd=1.89` | η 0.7432, headroom 48.3 codes, nonlinearity 3.00% | η and headroom met |
 | linearity | ff, 125 C, 1.71 V | `signoff sim tools/crossings.toml linearity --corner ff_125C_1v89 --samples 0 --at vdd=1.71` | η 0.7045, headroom 94.3 codes, nonlinearity 5.38% | η and headroom met |
@@ -95,9 +98,16 @@ measured, because 0.019 mV against a 1 mV limit looked to it like a figure that 
 prefix. The settling bench now lists settle_error_mv as printed in mV, and a rerun of that case
 (`python3 -m tools.crossings --jobs 2 --bench settling --bench linearity --case 4`) gave the same
 0.019 mV, judged met. The linearity bench holds no passives, so its passive cases repeat the
-figures of their transistor corner. The gate net reads 0.50 to 0.53 pF with the extracted
-attenuator, above the 0.4 pF of "Budgets" in "Toltap architecture", which gives way because
+figures of their transistor corner. The gate net reads 0.51 to 0.54 pF with every block
+extracted, above the 0.4 pF of "Budgets" in "Toltap architecture", which gives way because
 settling holds.
+
+With the DAC extracted, settling with ff transistors at 125 C and high res and cap rose from
+0.282 to 0.818 mV, the least margin of any case (0.18 mV). The path's time constant there rose from
+27.0 to 32.9 ns, because each first-level output carries 15 to 38 fF of metal4 from the string to
+the tree and the gate recovers from M4's kick through them. The row is met, so the layout was not
+changed. Shorter first-level outputs, with the tree beside the middle of the string, are the way
+to win the margin back.
 
 ## Settling with fast transistors and slow passives
 

@@ -3,10 +3,12 @@
 Toltap is an on-die monitor of the SKY130 nfet_01v8 threshold voltage, for a processor's adaptive
 voltage scaling. After each calibration it reports the threshold VT of a long unit device of the
 same process as a 10-bit code in steps of 2.34375 mV. It needs no trim. The reading lies within
-±20 mV of the threshold at the typical corner, slow and cold, and fast and hot, with their mismatch
-samples. At the two corners of the operating box where the error is largest, the slowest n-channel
-hot and the fast corner cold, it lies 27 to 34 mV away, so the ±20 mV of the specification is not
-yet held over the whole range of −40 C to 125 C and 1.71 V to 1.89 V (see Accuracy).
+±20 mV of the threshold at the typical corner, slow and cold, and fast and hot, and with their
+mismatch samples at slow and cold and fast and hot. Two of the eight samples at the typical corner
+read −21.4 mV. At the two corners of the operating box where the error is largest, the slowest
+n-channel hot and the fast corner cold, it lies 26 to 34 mV away, so the ±20 mV of the
+specification is not yet held over the whole range of −40 C to 125 C and 1.71 V to 1.89 V (see
+Accuracy).
 
 A 256-level resistor string from the 1.2 V reference drives the common gate of a four-device
 active attenuator. The top device (M4) is saturated and the three below it are in triode, each in
@@ -74,7 +76,7 @@ reset. Each trial of a search takes three cycles:
 | 300 ns | rising | cmp is sampled, strobe falls and the next trial starts |
 
 The code is kept when cmp is low, so c1 and c2 are the largest codes whose tap stays below each
-level. The logic reports vt_code = 3·c1 − c2 + 1 + K, clamped to 0 and 1023, with K = 31.
+level. The logic reports vt_code = 3·c1 − c2 + 1 + K, clamped to 0 and 1023, with K = 28.
 After the last trial the code returns to 0 and the tap stays released, so the chain draws no
 current while the result is held.
 
@@ -82,20 +84,20 @@ current while the result is held.
 
 Near threshold the whole chain runs in weak inversion, so in DC tap3 never falls to level 24 at
 any corner. The lower crossing is set by how far tap3 charges in the 200 ns after its release,
-which puts the plain two-point code 56 to 89 mV below the intercept of the tap's line. This offset
-changes little between corners and dies, so one fixed correction K, the same for every part, takes
-it out. K was set from the extracted core's errors over the three corners and 8 mismatch samples
-at each (doc/knee_record.csv). It holds only at the 10 MHz clock, so keep the clock at 10 MHz.
+which puts the plain two-point code 33 to 100 mV below the intercept of the tap's line. One fixed
+correction K, the same for every part, takes out the middle of that range. K was set from the
+extracted core's errors over the five corners and 8 mismatch samples at each
+(doc/knee_record.csv). It holds only at the 10 MHz clock, so keep the clock at 10 MHz.
 c1 and c2 stay readable if you want the plain code of the specification (K = 0).
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on this machine at commit aadc374,
+Every figure below comes from one clean-clone run of `.ci/run` on this machine at commit eef7279,
 whose `signoff run signoff/toltap.toml` ran every bench at the five lock corners. fs is
 fs_125C_1v89 (the slowest n-channel, hot, high supply, low passives) and ff cold is ff_n40C_1v71
-(fast, cold, low supply, high passives). The attenuator and the comparator are extracted from
-their layouts (capacitance only), and the DAC, the mux and the kit cells are schematics, with the
-top level's wire loads and well junctions. The model rows compare the real-number model with a
+(fast, cold, low supply, high passives). The attenuator, the comparator, the DAC and the mux are
+extracted from their layouts (capacitance only), and the kit cells are schematics, with the top
+level's wire loads between the blocks and well junctions. The model rows compare the real-number model with a
 transistor conversion in the same run. The logic rows come from the logic bench around the model
 and from the kit's OpenROAD flow in the same run.
 
@@ -104,19 +106,19 @@ and from the kit's OpenROAD flow in the same run.
 | Top-tap nonlinearity | ≤ 1% | 4.04% | 3.00% | 5.39% | 5.36% | 3.07% | extracted | linearity |
 | Top-tap η | 0.70 to 0.75 | 0.732 | 0.744 | 0.704 | | | extracted | linearity |
 | Upper-crossing headroom | ≥ 5 codes | 67.4 | 47.8 | 94.7 | 82.4 | 55.8 | extracted | linearity |
-| Settling, gate and tap at the strobe | ≤ 1 mV | 0.012 mV | 0.083 mV | 0.122 mV | 0.031 mV | 0.029 mV | extracted | settling |
+| Settling, gate and tap at the strobe | ≤ 1 mV | 0.124 mV | 0.352 mV | 0.255 mV | 0.100 mV | 0.200 mV | extracted | settling |
 | Calibration cycles | ≤ 64 | 51.3 | 51.3 | 51.3 | 51.3 | 51.3 | extracted | conversion |
-| VT error, with K = 31 | ±20 mV | −9.8 mV | −10.3 mV | +13.9 mV | +33.4 mV | −27.3 mV | extracted | conversion |
-| VT error, 8 mismatch samples, with K = 31 | ±20 mV | −15.9 to −9.7 mV | −11.4 to −3.4 mV | +11.0 to +16.3 mV | +30.9 to +39.5 mV | −28.3 to −25.4 mV | extracted | conversion |
+| VT error, with K = 28 | ±20 mV | −16.8 mV | −17.3 mV | +6.9 mV | +26.4 mV | −34.4 mV | extracted | conversion |
+| VT error, 8 mismatch samples, with K = 28 | ±20 mV | −21.4 to −11.9 mV | −16.2 to −9.0 mV | −1.3 to +9.7 mV | +26.4 to +32.7 mV | −34.1 to −26.6 mV | extracted | conversion |
 | Two-point VT error, without K | | −82.4 mV | −82.9 mV | −58.7 mV | −39.2 mV | −100.0 mV | extracted | conversion |
-| Power, with 36.4 uW of routed logic | ≤ 200 uW | 100.8 uW | | | | | extracted, routed logic | conversion |
+| Power, with 36.4 uW of routed logic | ≤ 200 uW | 104.8 uW | | | | | extracted, routed logic | conversion |
 | Comparator delay, ±0.5 mV | ≤ 20 ns | 2.82 ns | 4.19 ns | 2.04 ns | 2.18 ns | 3.29 ns | extracted | comparator |
 | Comparator offset, 8 samples, 0.1125 V | ±4 mV | −3.99 to +1.66 mV | −3.99 to +1.65 mV | −4.13 to +1.60 mV | −4.13 to +1.60 mV | −4.09 to +1.65 mV | extracted | comparator |
 | Comparator offset, 8 samples, 0.3375 V | ±4 mV | −4.04 to +1.66 mV | −4.04 to +1.65 mV | −4.18 to +1.60 mV | −4.18 to +1.60 mV | −4.12 to +1.65 mV | extracted | comparator |
-| DAC path resistance, codes 96 to 255 | ≤ 60 kΩ | | 41.1 kΩ | | | | schematic | dac_path |
+| DAC path resistance, codes 96 to 255 | ≤ 60 kΩ | | 41.1 kΩ | | | | extracted | dac_path |
 | tap3 shift from well leakage at the c1 strobe | ±0.3 mV | | | 0.098 mV | 0.109 mV | | extracted | well_leakage |
 | Comparator decisions out of order in place, c1 and c1 + 1 trials | 0 | 0 | 0 | 0 | 0 | 0 | extracted | model (scan) |
-| Trip point after a high less after a low decision | ±0.3 mV | +0.001 mV | −0.188 mV | −0.053 mV | +0.019 mV | −0.001 mV | extracted | model (scan) |
+| Trip point after a high less after a low decision | ±0.3 mV | +0.004 mV | −0.004 mV | −0.051 mV | +0.017 mV | −0.003 mV | extracted | model (scan) |
 | Model VT code less the transistor VT code | ±2 codes | 0 | 0 | 0 | 0 | 0 | model, extracted | model |
 | Model η | 0.70 to 0.75 | 0.732 | 0.749 | 0.706 | | | model | model_fit |
 | Logic bench failures, 55 calibrations | 0 | 0 | | | | | RTL and model | logic |
@@ -130,31 +132,32 @@ The reported VT lies within ±20 mV of the line's intercept at these corners and
 
 | Corner | Nominal | 8 mismatch samples | Within ±20 mV |
 |---|---|---|---|
-| tt_027C_1v80 | −9.8 mV | −15.9 to −9.7 mV | yes |
-| ss_n40C_1v71 | −10.3 mV | −11.4 to −3.4 mV | yes |
-| ff_125C_1v89 | +13.9 mV | +11.0 to +16.3 mV | yes |
-| fs_125C_1v89 | +33.4 mV | +30.9 to +39.5 mV | no |
-| ff_n40C_1v71 | −27.3 mV | −28.3 to −25.4 mV | no |
+| tt_027C_1v80 | −16.8 mV | −21.4 to −11.9 mV | nominal yes, two samples no |
+| ss_n40C_1v71 | −17.3 mV | −16.2 to −9.0 mV | yes |
+| ff_125C_1v89 | +6.9 mV | −1.3 to +9.7 mV | yes |
+| fs_125C_1v89 | +26.4 mV | +26.4 to +32.7 mV | no |
+| ff_n40C_1v71 | −34.4 mV | −34.1 to −26.6 mV | no |
 
-The ±20 mV of the specification therefore holds at the typical corner, slow and cold, and fast
-and hot, but not over the whole operating box. The error rises by 25 to 40 mV from 27 C to 125 C
+The ±20 mV of the specification therefore holds at slow and cold and fast and hot, and at the
+typical corner without mismatch, but not over the whole operating box. By temperature, the worst
+reading lies at −34.4 mV at −40 C, −21.4 mV at 27 C and +32.7 mV at 125 C. The error rises by 25 to 40 mV from 27 C to 125 C
 at every process. c1 is the code at which tap3 charges to level 24 within 200 ns, an event in weak
 inversion, while the line's intercept extrapolates the strong-inversion part of the transfer, and
-the two move apart with temperature. One knee correction, set from the three sign-off corners,
-cannot follow both, and a readout map of c1 and c2 that holds the box is still to be found. Every
+the two move apart with temperature. One knee correction, set from the five corners, cannot
+follow both, and a readout map of c1 and c2 that holds the box is still to be found. Every
 decision of the simulated conversion is deterministic, because ngspice's devices make no noise in
 a transient, so no repeatability is given here.
 
 The specification's stretch rows (nonlinearity 0.5%, VT error ±10 mV) are printed and gate
-nothing. The VT error meets ±10 mV only at the typical corner (−9.8 mV), and the nonlinearity
-meets 0.5% at none.
+nothing. The VT error meets ±10 mV only at fast and hot (+6.9 mV), and the nonlinearity meets
+0.5% at none.
 
 ### Rows not met
 
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
 | Top-tap nonlinearity | ≤ 1% | 3.00% at ss (4.04% tt, 5.39% ff, 5.36% fs, 3.07% ff cold) | tap3 solves F(x − t3) = k·F(x) with every body on its source, so only η and n·UT move the knee at the low end of the window, and no W, L or split of the chain does. Three attempts are recorded in doc/attempts/ |
-| VT error, nominal and with mismatch | ±20 mV | +33.4 mV at fs, −27.3 mV at ff cold | K = 31 was set from the three sign-off corners, and the error drifts with temperature (see Accuracy) |
+| VT error, nominal and with mismatch | ±20 mV | +26.4 to +32.7 mV at fs, −26.6 to −34.4 mV at ff cold, −21.4 mV at two samples at tt | K = 28 was set from the five corners, and the error drifts with temperature (see Accuracy) |
 | Comparator offset, 8 samples | ±4 mV | −4.18 mV at ff and fs, sample 8 (every other sample within −0.8 to +1.7 mV) | A pair of W 15 um meets it (−2.45 mV worst) but its 73 fF on tap3 spreads the VT error beyond ±20 mV. The VT error under mismatch includes this offset. Three attempts are recorded in doc/attempts/ |
 
 ### Plots
@@ -166,7 +169,7 @@ tap3 against the gate at the five corners, with the least-squares line over VT +
 
 ![VT error](plot_vt_error.png)
 
-VT error with K = 31 at each of the five corners (crosses) and each of its 8 mismatch samples (dots) (conversion
+VT error with K = 28 at each of the five corners (crosses) and each of its 8 mismatch samples (dots) (conversion
 bench, extracted, the same run).
 
 ![A calibration](plot_conversion.png)
@@ -175,9 +178,9 @@ Gate and tap3 through one calibration at tt_027C_1v80 (conversion bench, extract
 
 ## Power and area
 
-The sensor draws 100.7 uW at the typical corner while it converts, against 200 uW. The analog
-core takes 64.4 uW from vdd and vref over one calibration (60.0 uW at ss_n40C_1v71, 81.1 uW at
-ff_125C_1v89, 77.4 uW at fs_125C_1v89 and 69.5 uW at ff_n40C_1v71), and the routed logic 36.4 uW at the typical corner with a switching activity of
+The sensor draws 104.8 uW at the typical corner while it converts, against 200 uW. The analog
+core takes 68.4 uW from vdd and vref over one calibration (63.4 uW at ss_n40C_1v71, 85.7 uW at
+ff_125C_1v89, 82.0 uW at fs_125C_1v89 and 73.4 uW at ff_n40C_1v71), and the routed logic 36.4 uW at the typical corner with a switching activity of
 0.1 (flow bench, sky130_fd_sc_hd__tt_025C_1v80). The logic is not simulated at transistor level,
 so the power row adds its flow figure, the larger of it and the 30 uW allowance, to the core's.
 While done is high the string still draws its 22 uW from vref, the logic's clock runs, and the
@@ -187,9 +190,9 @@ attenuator draws no current.
 |---|---|---|
 | toltap_atten | 106.9 × 33.4 um (3570 um²) | layout/toltap_atten.tcl |
 | toltap_comparator | 46.8 × 108.6 um (5081 um²) | layout/toltap_comparator.tcl |
+| toltap_dac | 257.1 × 127.3 um (32733 um²) | layout/toltap_dac.tcl |
+| toltap_mux | 7.2 × 8.6 um (62 um²) | layout/toltap_mux.tcl |
 | toltap_sar | 90 × 90 um die, 3161 um² of cells (343 cells) | flow/, routed |
-
-The string DAC and the mux are not drawn.
 
 ![Attenuator layout](toltap_atten_layout.png)
 
@@ -201,6 +204,19 @@ it.
 
 The comparator: the preamp pair in a common-centroid ABBA ABBA arrangement, with the tail, loads
 and StrongARM symmetric about the pair's axis.
+
+![DAC layout](toltap_dac_layout.png)
+
+The string DAC: eight rows of 32 bars in the string's order, folded back and forth, with a dummy
+bar tied to its end node at each end of every row. Each tap's first-level switch pair sits at its
+joint, n-channel above and p-channel below, with equal 2.4 um tap wires. The first-level outputs
+cross the rows on metal4 to the tree and decoders at the right, and levels 24 and 72 leave at the
+left on their own metal4 wires.
+
+![Mux layout](toltap_mux_layout.png)
+
+The mux: the two switches as mirror images about the level node, with the select inverter beside
+the level-72 switch.
 
 ## Real-number model
 
@@ -221,30 +237,31 @@ below comes from the run named above.
 
 | Figure | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | fs_125C_1v89 | ff_n40C_1v71 |
 |---|---|---|---|---|---|
-| VT code, model / transistors | 176 / 176 | 217 / 217 | 121 / 121 | 150 / 150 | 198 / 198 |
+| VT code, model / transistors | 173 / 173 | 214 / 214 | 118 / 118 | 147 / 147 | 195 / 195 |
 | c1, model / transistors | 111 / 111 | 131 / 131 | 83 / 83 | 97 / 97 | 122 / 122 |
 | c2, model / transistors | 189 / 189 | 208 / 208 | 160 / 160 | 173 / 173 | 200 / 200 |
-| tap3 at the c1 strobe, model / transistors | 113.47 / 113.41 mV | 110.45 / 110.39 mV | 111.67 / 111.43 mV | 111.13 / 110.81 mV | 111.24 / 111.08 mV |
-| tap3 at the c1 + 1 strobe, model / transistors | 116.83 / 117.55 mV | 114.13 / 114.16 mV | 115.96 / 115.37 mV | 115.25 / 114.91 mV | 114.55 / 114.70 mV |
+| tap3 at the c1 strobe, model / transistors | 113.37 / 113.27 mV | 110.37 / 110.33 mV | 111.60 / 111.30 mV | 111.04 / 110.68 mV | 111.18 / 110.97 mV |
+| tap3 at the c1 + 1 strobe, model / transistors | 116.71 / 117.38 mV | 114.07 / 114.17 mV | 115.91 / 115.22 mV | 115.16 / 114.85 mV | 114.49 / 114.60 mV |
 | VT, n and Is of a unit device | 0.556 V, 1.39, 117 nA | 0.624 V, 1.50, 96 nA | 0.478 V, 1.33, 158 nA | 0.540 V, 1.34, 145 nA | 0.585 V, 1.48, 117 nA |
 | k | 0.0194 | 0.0199 | 0.0178 | 0.0178 | 0.0199 |
 | Model η | 0.732 | 0.749 | 0.706 | 0.692 | 0.757 |
-| C and tap3 at release | 710 fF, −48.3 mV | 730 fF, −32.9 mV | 684 fF, −37.4 mV | 717 fF, −36.2 mV | 711 fF, −32.5 mV |
-| Gate time constant | 21.5 ns | 20.7 ns | 21.7 ns | 21.6 ns | 20.7 ns |
-| Trip point at level 24 (in place) and level 72 | +1.16 mV, +0.04 mV | +1.06 mV, +0.04 mV | +1.33 mV, +0.05 mV | +1.30 mV, +0.05 mV | +0.93 mV, +0.04 mV |
+| C and tap3 at release | 713 fF, −47.2 mV | 732 fF, −32.2 mV | 686 fF, −36.9 mV | 718 fF, −35.7 mV | 713 fF, −31.8 mV |
+| Gate time constant | 21.6 ns | 21.5 ns | 22.4 ns | 21.3 ns | 20.7 ns |
+| Trip point at level 24 (in place) and level 72 | +1.15 mV, +0.04 mV | +0.94 mV, +0.04 mV | +1.27 mV, +0.05 mV | +1.31 mV, +0.05 mV | +0.93 mV, +0.04 mV |
 
 The model's η is judged at the three sign-off corners only, like the transistors' η.
 
 The long records of the model are in doc/model_threshold.md (VT code against a swept threshold
 shift at each corner) and doc/model_crossing.md (the lower crossing moved across one code at ff).
+They were made before the DAC and the mux were drawn, with K = 31, and have not been run again.
 The VT code follows a threshold shift within 3.5 codes of the ideal move over ±60 mV, which is
 the quantisation of 3·c1 − c2 at the two ends of each move. Across the code at ff the model and
 the transistors disagree on c1 at 4 of 11 steps, by one code (3 VT codes). The comparator decides
 in order there, with the trip point in place at 1.27 to 1.33 mV at every step, but the model reads
 tap3 0.2 to 0.5 mV high at the c1 strobe, so it decides differently wherever the transistors' tap3
 lies that close to the trip point. At the five corners the model agrees with the transistors,
-but at tt_027C_1v80 the transistors' tap3 at the c1 strobe lies only 0.08 mV below the trip point
-and the model's 0.02 mV below it, so the agreement there has almost no margin.
+but at tt_027C_1v80 the transistors' tap3 at the c1 strobe lies only 0.21 mV below the trip point
+and the model's 0.11 mV below it, so the agreement there has little margin.
 
 ## Integration
 

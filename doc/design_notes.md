@@ -226,6 +226,41 @@ pads, or the gap between two pads is filled.
 Magic moves a label that sits on a via's pad onto the via layer, while sign-off wants every port
 labelled on metal. Every label of the DAC and the mux sits on plain metal beside its via.
 
+### Shift from the DAC's and the mux's schematics to their layouts
+With every analog block extracted, each conversion's codes stayed where they were. Two runs give
+the shift, both of signoff/toltap.toml's benches at the five corners: one with the DAC and the mux
+as schematics (`signoff sim` at 4bb88e9, step window after every falling clock edge) and the
+whole `signoff run` at 22654b9 (extracted, window after each strobe). At tt_027C_1v80 a third run
+with the extracted blocks and the old window gave tap3 at the c1 strobe 113.29 mV, so the window
+accounts for 0.02 mV of the shift there and the extraction for the rest.
+
+| Figure, nominal | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | fs_125C_1v89 | ff_n40C_1v71 |
+|---|---|---|---|---|---|
+| c1 and c2 | 111, 189 (same) | 131, 208 (same) | 83, 160 (same) | 97, 173 (same) | 122, 200 (same) |
+| tap3 at the c1 strobe | 113.41 → 113.27 mV | 110.39 → 110.33 mV | 111.43 → 111.30 mV | 110.81 → 110.68 mV | 111.08 → 110.97 mV |
+| tap3 at the c1 + 1 strobe | 117.55 → 117.38 mV | 114.16 → 114.17 mV | 115.36 → 115.22 mV | 114.91 → 114.85 mV | 114.70 → 114.60 mV |
+| Two-point VT error | −82.41 mV (same) | −82.94 mV (same) | −58.74 mV (same) | −39.24 mV (same) | −99.98 mV (same) |
+| Power with the logic | 100.8 → 104.8 uW | 96.4 → 99.8 uW | 117.5 → 122.1 uW | 113.8 → 118.4 uW | 105.9 → 109.8 uW |
+| Settling | 0.012 → 0.124 mV | 0.083 → 0.352 mV | 0.122 → 0.255 mV | 0.031 → 0.100 mV | 0.029 → 0.200 mV |
+
+The power rises by about 4 uW because the drivers of the first level's selects now charge 270 to
+370 fF of wire on each line besides the 64 switch gates. At ss_n40C_1v71 the path's time constant
+grew from 25.6 to 30.9 ns and the gate net from 0.523 to 0.533 pF (dac_path bench), because every
+first-level output carries 15 to 38 fF of wire, and settling at the strobe grew with it, still a
+third of its 1 mV limit. The path resistance (41.1 kΩ) is a DC figure and did not move. The
+mismatch samples moved more than the nominal runs (−15.9 to −9.7 mV at tt with K = 31 before, −14.3
+to −4.9 mV after), because the extracted netlist numbers its devices differently and each device
+draws its own mismatch. The knee correction set again from this run is K = 28 (see Knee correction
+at five corners).
+
+### Settling margin at the passive crossing with the extracted DAC
+With ff transistors at 125 C and high res and cap, settling at the strobe rose from 0.282 mV
+(DAC as schematic) to 0.818 mV with the DAC extracted (crossing runs, doc/crossings.md), against
+1 mV. The path's time constant there grew from 27.0 to 32.9 ns, because the gate recovers from
+M4's kick at release through the tree, and each first-level output now carries 15 to 38 fF of
+metal4 between the string and the tree. The row is met and the layout was kept. Placing the tree
+beside the middle of the string would shorten those outputs and win the margin back.
+
 ## Whole sensor
 
 ### One analysis per run with d_cosim
@@ -280,6 +315,15 @@ logic and set from the midpoint of the smallest and largest error over the three
 whole code meets ±20 mV, and that attempt failed. With the W = 10 um pair the errors lie closer
 together, from −88.6 to −56.3 mV over the 27 conversions of the run recorded in
 doc/knee_record.csv, and `make knee` sets K = 31 codes (72.7 mV), which leaves −15.9 to +16.3 mV.
+
+### Knee correction at five corners
+`make knee` on the whole sign-off run with every block extracted gave K = 28 codes from 45
+conversions (−100.0 to −33.0 mV), against K = 31 from the earlier 27 conversions at three corners.
+Taken over the same three corners and their samples, the new run's midpoint lies 1.0 mV higher
+than before, which alone would round to K = 30. The rest of the move comes from the two box
+corners, which the script now reads because the sign-off runs there. With K = 28 the worst error
+over the 45 conversions is −34.4 mV instead of +39.7 mV, but two of the eight samples at tt now
+read −21.4 mV.
 
 ### Kit well diode stalled every transient
 With the kit's parasitic p-well to deep n-well diode at each attenuator well, tap3 rang by hundreds
@@ -349,6 +393,17 @@ window after every falling clock edge and 119 s with the window after each strob
 same codes. The window now follows the strobes alone, because only the StrongARM's regeneration
 needs the short step, and the edges where the tap is released or nothing happens had two thirds of
 the windows. The extraction is the sign-off's own, so its small capacitors stay.
+
+### CI past 35 minutes with the extracted DAC
+The clean-clone CI run at eef7279 took 51.2 minutes on 8 cores (281 CPU minutes), against 32.1
+before the DAC and the mux were drawn. Each model run took 1303 to 1505 s inside CI, against 891
+to 1026 s, because its comparator scan simulates the whole top level 14 times a corner at the
+conversion's step and at one ten times finer, and every step now carries the extracted DAC. One
+fine-step point of the scan took 23.5 CPU s with the extracted DAC and 17.6 s with its schematic
+in a run at tt_027C_1v80 outside the sign-off. Listing the model benches first in
+signoff/toltap.toml did not start them sooner. The CI run still began them after the 45
+conversions, about 15 minutes in, so they end the sign-off, and the benches keep their old order. No change was made that would
+thin the scan or the mismatch samples, and the time stays on the pending list (ci_time).
 
 ### Reset never reached the logic with the clock stopped
 With rst_n low from time zero and no clock edge before its release, Icarus saw no falling edge
@@ -457,7 +512,8 @@ A row with samples and no corner list runs its samples at the typical corner alo
 three sign-off corners dropped from the locked row vt_error_mismatch, its samples ran only at
 tt_027C_1v80, and the comparator's offset rows, whose corner list had been taken out so that they
 would run at all five corners, did the same. The offset rows now list the five corners, and the
-project's row vt_error_mismatch_corners repeats the locked row at every corner.
+project's row vt_error_mismatch_corners repeats the locked row at every corner. The locked row now names the
+five corners itself, and the project's repeat of it is gone.
 
 ### Fitted capacitance of tap3
 The fitted C is 0.68 to 0.71 pF, against the 0.45 to 0.49 pF that the plan counted. M4's gate to
