@@ -39,3 +39,62 @@ proc column {x y1 y2} {
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
     rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
 }
+
+# Draw a tap rail of diffusion, contacts, local interconnect and metal 1
+proc rail {kind y x1 x2 {m1left {}} {m1right {}}} {
+    if {$kind eq "n"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
+    if {$m1left eq {}} {set m1left $x1}
+    if {$m1right eq {}} {set m1right $x2}
+    rect $diff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect $cont [expr {$x1 + 0.15}] [expr {$y - 0.085}] [expr {$x2 - 0.15}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.05}] [expr {$y - 0.1}] [expr {$x2 - 0.05}] [expr {$y + 0.1}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 $m1left [expr {$y - 0.145}] $m1right [expr {$y + 0.145}]
+}
+
+# Place one generated device with its channel centred on (x, y) in the cell top_cell. The
+# generator centres the cell on its bounding box, so a gate contact on one end only moves the
+# channel.
+proc device {name type w l x y {top 1} {bottom 1}} {
+    global strip half strap centre
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+        w $w l $l nf 1 guard 0 topc $top botc $bottom]
+    load $::top_cell
+    set shift [expr {($type eq "pfet" ? 0.18 : 0.155) * ($bottom - $top)}]
+    area $x [expr {$y - $shift}] $x [expr {$y - $shift}]
+    getcell $cell child 0 0
+    identify $name
+    set strip($name) [expr {$l / 2.0 + 0.145}]
+    set half($name) [expr {$w / 2.0}]
+    set strap($name) [expr {$w / 2.0 + ($type eq "pfet" ? 0.32 : 0.275)}]
+    set centre($name) [list $x $y]
+}
+
+# Find the x of a source or drain strip, L or R
+proc sx {name side} {
+    global strip centre
+    set x [lindex $centre($name) 0]
+    if {$side eq "L"} {return [expr {$x - $strip($name)}]}
+    return [expr {$x + $strip($name)}]
+}
+
+proc top {name} {global half centre; expr {[lindex $centre($name) 1] + $half($name)}}
+proc bottom {name} {global half centre; expr {[lindex $centre($name) 1] - $half($name)}}
+
+# Find the y of a gate strap, top (T) or bottom (B)
+proc gy {name side} {
+    global strap centre
+    set y [lindex $centre($name) 1]
+    if {$side eq "T"} {return [expr {$y + $strap($name)}]}
+    return [expr {$y - $strap($name)}]
+}
+
+# Extend a strip to y
+proc tie {name side y} {
+    set x [sx $name $side]
+    if {$y > [top $name]} {
+        vm1 $x [expr {[top $name] - 0.2}] $y
+    } else {
+        vm1 $x $y [expr {[bottom $name] + 0.2}]
+    }
+}
