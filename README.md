@@ -93,8 +93,9 @@ input pair meets it but slows the lower crossing enough to push the VT error out
 
 In DC, tap3 never falls to level 24 at any corner, so c1 is the code at which tap3 charges to
 112.5 mV within the 200 ns after its release. The two-point code 3·c1 − c2 + 1 therefore reads
-56 to 89 mV below the line's intercept, by an amount that changes little between corners and dies.
-The logic adds one fixed correction K, the same for every corner and die, and reports
+33 to 100 mV below the line's intercept over the five corners, by an amount that changes little
+between dies but drifts with temperature. The logic adds one fixed correction K, the same for
+every corner and die, and reports
 VT = 3·c1 − c2 + 1 + K, clamped at 0 and at 1023. K is the parameter KNEE_CODES of toltap_sar, and
 its value sits in rtl/toltap_knee.svh.
 
@@ -204,7 +205,8 @@ the mux were drawn, and the model bench was not timed alone.
 The clean-clone run of `.ci/run` (fresh clone, empty HOME, CI=true) took 51.2 minutes of wall
 time and 281 CPU minutes on 8 cores at commit eef7279. The sign-off of signoff/toltap.toml took
 48 minutes of it (40 for its benches, 7 for the planted faults), the four drawn blocks'
-configurations about 3 minutes together and the unit tests 1.5 minutes. That is over the 35
+configurations about 3 minutes together and the unit tests 1.5 minutes. A second clean-clone run, at
+758d3a3, took 48.0 minutes (268 CPU minutes) with the same figures. That is over the 35
 minutes that the plan allows. Every bench that simulates the DAC now does so from its extracted
 netlist, which adds about a quarter to each run's time, and the model bench's comparator scan grew
 the most (from about 680 to about 1060 CPU s a corner). signoff starts the model runs after the
