@@ -98,3 +98,20 @@ proc tie {name side y} {
         vm1 $x $y [expr {[bottom $name] + 0.2}]
     }
 }
+
+# Label a port on a box of metal and number it
+proc pin {name layer x1 y1 x2 y2 index} {
+    area $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# Write the top cell's GDS and leave Magic
+proc write_layout {output} {
+    load $::top_cell
+    select top cell
+    file mkdir [file dirname $output]
+    gds write $output
+    puts "$::top_cell: wrote $output"
+    quit -noprompt
+}

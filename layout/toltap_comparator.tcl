@@ -415,14 +415,8 @@ foreach {name layer x1 y1 x2 y2} [list \
     inn m2 23.0 [expr {$yinn - 0.15}] 23.4 [expr {$yinn + 0.15}] \
     strobe m2 -23.4 [expr {$l5 - 0.15}] -23.0 [expr {$l5 + 0.15}] \
     out m2 23.0 [expr {$l1 - 0.15}] 23.4 [expr {$l1 + 0.15}]] {
-    area $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make [incr index]
+    pin $name $layer $x1 $y1 $x2 $y2 [incr index]
 }
 
 # Write the GDS
-select top cell
-file mkdir [file dirname $output]
-gds write $output
-puts "toltap_comparator: wrote $output"
-quit -noprompt
+write_layout $output

@@ -115,14 +115,8 @@ foreach {name layer x1 y1 x2 y2} [list \
     lvl72 m2 [expr {$right - 0.2}] [expr {$ytaps - 0.15}] [expr {$right + 0.2}] [expr {$ytaps + 0.15}] \
     sel72 m3 [expr {$column72 - 0.2}] 2.8 [expr {$column72 + 0.2}] 3.2 \
     level m2 [expr {$left - 0.2}] [expr {$ylevel - 0.15}] [expr {$left + 0.2}] [expr {$ylevel + 0.15}]] {
-    area $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make [incr index]
+    pin $name $layer $x1 $y1 $x2 $y2 [incr index]
 }
 
 # Write the GDS
-select top cell
-file mkdir [file dirname $output]
-gds write $output
-puts "toltap_mux: wrote $output"
-quit -noprompt
+write_layout $output

@@ -261,6 +261,13 @@ M4's kick at release through the tree, and each first-level output now carries 1
 metal4 between the string and the tree. The row is met and the layout was kept. Placing the tree
 beside the middle of the string would shorten those outputs and win the margin back.
 
+### Shared device procs placed into a generated cell
+Moving the comparator's device-placing proc into the shared painting procs, with the parent cell
+found by `cellname list self`, put the mux's whole drawing into the first generated transistor
+cell, because that call returns the cell that Magic last loaded. Each script now names its own top
+cell, and the proc loads it by that name. A KLayout comparison of the comparator's and the mux's
+GDS before and after the move finds them identical.
+
 ## Whole sensor
 
 ### One analysis per run with d_cosim
