@@ -8,8 +8,8 @@ CORNER ?= tt_027C_1v80
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := toltap_atten toltap_comparator toltap_dac toltap_mux
 
-.PHONY: all deps rtl generated layout plots demo test unit signoff pending gmid knee crossings \
-	model-threshold model-crossing logic flow clean
+.PHONY: all deps rtl generated layout plots demo test unit signoff pending gmid knee readout-map \
+	own-points seeds crossings model-threshold model-crossing logic flow clean
 
 all: rtl layout
 
@@ -56,10 +56,29 @@ signoff: rtl layout
 		echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
 
-# set the knee correction from the extracted core's last whole sign-off run
+# Set the knee correction, or fit the readout map on the five corners, from the extracted
+# core's last whole sign-off run. RUN names that run in the record.
 knee:
-	$(PYTHON) -m tools.knee_correction --collect build/signoff/toltap/spec \
-		--run "$(RUN)"
+	$(PYTHON) -m tools.knee_correction --collect build/signoff/toltap/spec --run "$(RUN)" --kind knee
+
+readout-map:
+	$(PYTHON) -m tools.knee_correction --collect build/signoff/toltap/spec --run "$(RUN)" --kind map
+
+# Convert at points of the box between the lock corners, and with 16 more seeds at the two box
+# corners, and record the VT error under the committed map. Both run outside CI.
+JOBS ?= 4
+POINTS_RUN = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- spice rtl benches tools || echo " with local changes")
+
+own-points: deps rtl layout
+	signoff sim signoff/box/toltap_points.toml conversion -j $(JOBS) --out build/own_points
+	$(PYTHON) -m tools.box_points --collect build/own_points/spec --record doc/own_points.csv \
+		--run "signoff sim signoff/box/toltap_points.toml conversion at $(POINTS_RUN)"
+
+seeds: deps rtl layout
+	signoff sim $(CONFIG) conversion --corner fs_125C_1v89,ff_n40C_1v71 --samples 16 --seed 2 \
+		-j $(JOBS) --out build/seeds
+	$(PYTHON) -m tools.box_points --collect build/seeds/spec --record doc/seeds.csv \
+		--run "signoff sim $(CONFIG) conversion, 16 samples of seed 2 at fs_125C_1v89 and ff_n40C_1v71, at $(POINTS_RUN)"
 
 pending:
 	@echo "Open items (signoff/pending):"

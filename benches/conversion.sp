@@ -1,16 +1,32 @@
 Toltap conversion at one corner
 .include $ROOT/spice/toltap.spice
 
-* Sequence: a reference staircase on the gate of the same attenuator while the logic is held
-* in reset with the clock stopped, then reset release and one calibration of 51 cycles.
-.param tperiod=100n tunforce=3.15u
-+ trelease=3.42u tclock=3.45u
+* Sequence: the logic held in reset with the clock stopped, then reset release and one
+* calibration of 51 cycles.
+.param tperiod=100n trelease=0.42u tclock=0.45u
 
 * supplies and reference
 Vvdd vdd 0 {vdd}
 Vlogic vlogic 0 {vdd}
 Vref_source vref_source 0 {vref}
 Rref vref_source vref 100
+
+* Place the unit device and then the sensor, whose first block is the attenuator, ahead of every
+* other device with mismatch. The DC reference places the same two first and so draws the same
+* unit device and attenuator. Both are compared at the operating point, the unit device at
+* 0.6 V and tap3 with the gate held at 0.9 V for the first 10 ns.
+Vunit_gate unit_gate 0 0.6
+Vunit unit_drain 0 0.05
+XMunit unit_drain unit_gate 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtop vdd 0 vref code0 code1 code2 code3 code4 code5 code6 code7 tap_rst strobe sel72 cmp gate tap3 toltap
+Shold gate hold hold_on 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+Vhold hold 0 0.9
+Vhold_on hold_on 0 pwl(0 1 10n 1 11n 0)
+
+* logic input cells
+Xin_clk clk 0 0 vlogic vlogic clk_cell sky130_fd_sc_hd__buf_1
+Xin_rst rst_n 0 0 vlogic vlogic rst_cell sky130_fd_sc_hd__buf_1
 
 * clock and reset behind 50 Ohm, with reset asserted at 10 ns while the clock is stopped
 Vclk clk_source 0 pulse(0 {vdd} {tclock} 1n 1n 49n {tperiod})
@@ -21,10 +37,6 @@ Rrst rst_source rst_n 50
 * step window from the first strobe, two synchroniser cycles and 250 ns after the first clock edge
 .param window_start={tclock + 2*tperiod + 250n}
 .include $ROOT/benches/step_window.spice
-
-* logic input cells
-Xin_clk clk 0 0 vlogic vlogic clk_cell sky130_fd_sc_hd__buf_1
-Xin_rst rst_n 0 0 vlogic vlogic rst_cell sky130_fd_sc_hd__buf_1
 
 * sequencer in Icarus
 Ain [clk_cell rst_cell cmp] [clk_d rst_d cmp_d] to_logic
@@ -39,27 +51,6 @@ Aout [c7 c6 c5 c4 c3 c2 c1 c0 tap_rst_d strobe_d sel72_d]
 Aread [v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 p7 p6 p5 p4 p3 p2 p1 p0 q7 q6 q5 q4 q3 q2 q1 q0 done_d]
 + [vt9 vt8 vt7 vt6 vt5 vt4 vt3 vt2 vt1 vt0 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0 done] to_reader
 .model to_reader dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
-
-* sensor
-Xtop vdd 0 vref code0 code1 code2 code3 code4 code5 code6 code7 tap_rst strobe sel72 cmp gate tap3 toltap
-
-* Force the gate through 10 Ohm for the reference line while the DAC sits at code 0 behind
-* its own path. The switch opens (1 TOhm) before reset is released.
-Sforce stair gate force_on 0 force_switch
-.model force_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
-Vforce_on force_on 0 pwl(0 1 {tunforce} 1 {tunforce+1n} 0)
-* staircase of 21 stairs of 35 mV, 150 ns each
-Vstair stair 0 pwl(0 0.5 150n 0.500 151n 0.535 300n 0.535 301n 0.570 450n 0.570 451n 0.605 
-+ 600n 0.605 601n 0.640 750n 0.640 751n 0.675 900n 0.675 901n 0.710 1050n 0.710 1051n 0.745 
-+ 1200n 0.745 1201n 0.780 1350n 0.780 1351n 0.815 1500n 0.815 1501n 0.850 1650n 0.850 
-+ 1651n 0.885 1800n 0.885 1801n 0.920 1950n 0.920 1951n 0.955 2100n 0.955 2101n 0.990 
-+ 2250n 0.990 2251n 1.025 2400n 1.025 2401n 1.060 2550n 1.060 2551n 1.095 2700n 1.095 
-+ 2701n 1.130 2850n 1.130 2851n 1.165 3000n 1.165 3001n 1.200)
-
-* unit device ramped for the threshold
-Vunit_gate unit_gate 0 pwl(0 0.1 3u 1.1)
-Vunit unit_drain 0 0.05
-XMunit unit_drain unit_gate 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Damp the trapezoidal rule slightly, because the latch's regeneration at each strobe
 * otherwise stalls the time step.
@@ -83,22 +74,17 @@ set xtrtol=2
 
 set wr_singlescale
 set wr_vecnames
-let tstop = 3.45u + 52 * 100n
+let tstop = 0.45u + 52 * 100n
 save done vt9 vt8 vt7 vt6 vt5 vt4 vt3 vt2 vt1 vt0 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0
-+ i(Vvdd) i(Vref_source) gate tap3 xtop.rst strobe unit_gate i(Vunit)
++ i(Vvdd) i(Vref_source) gate tap3 xtop.rst strobe i(Vunit)
 
-* run one calibration and the reference staircase
+* run one calibration
 tran 5n $&tstop
 meas tran t_done when v(done)=0.5 rise=1 > /dev/null
-meas tran vdd_current avg i(Vvdd) from=3.42u to=t_done > /dev/null
-meas tran vref_current avg i(Vref_source) from=3.42u to=t_done > /dev/null
-echo "t_release = 3.42e-6" > conversion_result.txt
+meas tran vdd_current avg i(Vvdd) from=0.42u to=t_done > /dev/null
+meas tran vref_current avg i(Vref_source) from=0.42u to=t_done > /dev/null
+echo "t_release = 0.42e-6" > conversion_result.txt
 echo "period = 100e-9" >> conversion_result.txt
-echo "t_force = 0" >> conversion_result.txt
-echo "stair_time = 150e-9" >> conversion_result.txt
-echo "stair_start = 0.5" >> conversion_result.txt
-echo "stair_step = 0.035" >> conversion_result.txt
-echo "stair_count = 21" >> conversion_result.txt
 echo "t_done = $&t_done" >> conversion_result.txt
 echo "vdd_current = $&vdd_current" >> conversion_result.txt
 echo "vref_current = $&vref_current" >> conversion_result.txt
@@ -109,6 +95,6 @@ foreach bit vt9 vt8 vt7 vt6 vt5 vt4 vt3 vt2 vt1 vt0 ca7 ca6 ca5 ca4 ca3 ca2 ca1 
   echo "$bit = $&final" >> conversion_result.txt
 end
 
-wrdata conversion_wave.txt v(gate) v(tap3) v(xtop.rst) v(strobe) v(unit_gate) i(vunit)
+wrdata conversion_wave.txt v(gate) v(tap3) v(xtop.rst) v(strobe) i(vunit)
 .endc
 .end

@@ -207,7 +207,7 @@ module logic_bench;
 
     function automatic int expected_vt(input int found1, input int found2);
         int value;
-        value = 3 * found1 - found2 + 1 + `TOLTAP_KNEE_CODES;
+        value = (`TOLTAP_MAP_C1 * found1 + `TOLTAP_MAP_C2 * found2 + `TOLTAP_MAP_OFFSET + 128) >>> 8;
         return (value < 0) ? 0 : (value > CODE_MAX) ? CODE_MAX : value;
     endfunction
 

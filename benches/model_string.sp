@@ -11,7 +11,7 @@ Xdac vdd 0 vref low low low low low low low low gate lvl24 lvl72 toltap_dac
 
 .control
 set num_threads=1
-set filetype=ascii
+set filetype=binary
 op
 write string_op.raw all
 .endc

@@ -3,8 +3,10 @@
 `include "toltap_knee.svh"
 
 module toltap_sar #(
-    // knee correction in VT codes, added to the two-point code
-    parameter int KNEE_CODES = `TOLTAP_KNEE_CODES
+    // readout map, weights in 1/256 of a code
+    parameter int MAP_C1     = `TOLTAP_MAP_C1,
+    parameter int MAP_C2     = `TOLTAP_MAP_C2,
+    parameter int MAP_OFFSET = `TOLTAP_MAP_OFFSET
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -39,8 +41,10 @@ module toltap_sar #(
     wire last_phase = (phase == 2'd2);
     wire decided    = ~cmp;
     wire [7:0] kept = (code & ~(8'd1 << bit_index)) | ({7'd0, decided} << bit_index);
-    wire signed [11:0] plain = 12'sd3 * $signed({4'd0, c1}) + 12'sd1 - $signed({4'd0, c2});
-    wire signed [11:0] corrected = plain + 12'(KNEE_CODES);
+    // Round half up, since the arithmetic shift floors.
+    wire signed [23:0] weighted = 24'(MAP_C1) * $signed({16'd0, c1}) + 24'(MAP_C2) * $signed({16'd0, c2})
+                                  + 24'(MAP_OFFSET) + 24'sd128;
+    wire signed [15:0] mapped = 16'(weighted >>> 8);
 
     // step the searches on rising edges
     always_ff @(posedge clk or negedge rst_n) begin
@@ -86,7 +90,7 @@ module toltap_sar #(
                 finish    <= 1'b1;
             end
         end else if (finish) begin
-            vt_code <= (corrected < 0) ? 10'd0 : (corrected > 12'sd1023) ? 10'd1023 : 10'(corrected);
+            vt_code <= (mapped < 0) ? 10'd0 : (mapped > 16'sd1023) ? 10'd1023 : 10'(mapped);
             finish  <= 1'b0;
             done    <= 1'b1;
         end

@@ -7,6 +7,11 @@
 
 .subckt toltap vdd vss vref code0 code1 code2 code3 code4 code5 code6 code7 tap_rst_in strobe_in sel72_in cmp gate tap3
 
+* Place the attenuator first. Mismatch is drawn instance by instance in netlist order, so a
+* deck that places the unit device and then the attenuator alone draws the same attenuator as
+* the whole sensor does, and the conversion's DC reference relies on it.
+Xatten vdd vss gate tap1 tap2 tap3 rst toltap_atten
+
 * output cells from the logic
 Xcell_b0 code0 vss vss vdd vdd b0 sky130_fd_sc_hd__buf_2
 Xcell_b1 code1 vss vss vdd vdd b1 sky130_fd_sc_hd__buf_2
@@ -23,7 +28,6 @@ Xcell_sel sel72_in vss vss vdd vdd sel72 sky130_fd_sc_hd__buf_2
 * analog blocks
 Xdac vdd vss vref b0 b1 b2 b3 b4 b5 b6 b7 gate lvl24 lvl72 toltap_dac
 Xmux vdd vss lvl24 lvl72 sel72 level toltap_mux
-Xatten vdd vss gate tap1 tap2 tap3 rst toltap_atten
 Xcomparator vdd vss tap3 level strobe out toltap_comparator
 
 * logic input cell for the decision

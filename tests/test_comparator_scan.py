@@ -3,6 +3,8 @@ import pytest
 
 from tools import comparator_scan as scan
 from tools.comparator_scan import ScanError
+from tools.spice_runs import read_raw
+from tests.raw_files import write_raw
 
 VDD = 1.8
 
@@ -16,14 +18,6 @@ def write_points(path, rows, finish=True):
     lines = [f"point {step:.4g} {probe:.9g} {tap:.9g} {level:.9g} {decision:.6g}"
              for step, probe, tap, level, decision in rows]
     path.write_text("\n".join(lines + (["done"] if finish else [])) + "\n")
-
-
-def write_raw(path, names, rows, cut=0):
-    head = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
-            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
-    head += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
-    blob = np.asarray(rows, dtype="<f8").tobytes()
-    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + blob[:len(blob) - cut])
 
 
 def test_disorder_counts():
@@ -130,7 +124,7 @@ def test_raw_state_known_answer(tmp_path):
              "v(xtop.xcell_b0.a_27_47#)", "i(vvdd)"]
     path = tmp_path / "run.raw"
     write_raw(path, names, [[0, 0.1, 0.11, 0.0, 1.8, -1e-5], [2e-9, 0.2, 0.13, 0.5, 0.0, -2e-5]])
-    found, values = scan.read_raw(path)
+    found, values = read_raw(path)
     state = scan.state_at(found, values, 0.5e-9)
     assert state["v(tap3)"] == pytest.approx(0.125)
     assert state["v(xtop.level)"] == pytest.approx(0.115)
@@ -144,22 +138,6 @@ def test_raw_state_known_answer(tmp_path):
     assert ".ic v(tap3)=0.125\n" in text
     assert "#body" not in text
     assert ".ic v(xtop.xcell_b0.a_27_47#)=1.35" in text
-
-
-def test_raw_fails_when_cut_or_missing(tmp_path):
-    names = ["time", "v(tap3)"]
-    path = tmp_path / "run.raw"
-    with pytest.raises(ScanError, match="no such file"):
-        scan.read_raw(path)
-    write_raw(path, names, [[0, 0.1], [1e-9, 0.2]], cut=8)
-    with pytest.raises(ScanError, match="bytes"):
-        scan.read_raw(path)
-    path.write_text("Title: test\nNo. Variables: 2\nNo. Points: 1\nValues:\n 0 0 0.1\n")
-    with pytest.raises(ScanError, match="binary"):
-        scan.read_raw(path)
-    write_raw(path, names, [[0, 0.1], [1e-9, float("nan")]])
-    with pytest.raises(ScanError, match="finite"):
-        scan.read_raw(path)
 
 
 def test_state_needs_tap3(tmp_path):

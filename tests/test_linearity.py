@@ -72,6 +72,26 @@ def test_floor_above_level(tmp_path):
     assert values["floor_mv"] == pytest.approx(150, abs=0.1)
 
 
+def test_floating_floor_left_out(tmp_path):
+    print("a tap that turns up again below the window gets no floor")
+    write_tables(tmp_path, lambda vg: np.maximum(0.7 * (vg - 0.45), 0.15) + 5 * np.maximum(0.4 - vg, 0) ** 2)
+    result, values = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "floor_mv" not in values
+    assert "floats on leakage" in result.stdout
+    assert values["eta_top"] == pytest.approx(0.70, abs=0.01)
+
+
+def test_iteration_that_runs_off_the_sweep_left_out(tmp_path):
+    print("a tap bent all the way up gets no iterated intercept")
+    write_tables(tmp_path, lambda vg: 1e-4 * np.exp(vg / 0.1))
+    result, values = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "vt_iterated_v" not in values
+    assert "without converging" in result.stdout
+    assert "floor_mv" in values
+
+
 def test_missing_table_fails(tmp_path):
     write_tables(tmp_path, lambda vg: 0.7 * vg)
     (tmp_path / "linearity_unit.txt").unlink()

@@ -3,24 +3,18 @@ import pytest
 
 from tools import model_bench
 from tools.model_bench import BenchError
+from tests.raw_files import write_raw
 from tools.wrdata import TableError
 
 VREF = 1.2
 
 
-def write_raw(path, values, garble=None):
-    """ASCII raw file of one operating point, in ngspice's layout."""
-    names = list(values)
-    lines = ["Title: string", "Plotname: Operating Point", "Flags: real",
-             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
-    lines += [f"\t{number}\t{name}\tvoltage" for number, name in enumerate(names)]
-    lines.append("Values:")
-    numbers = [f"{value:.9e}" for value in values.values()]
+def write_string_op(path, values, garble=None):
+    """Binary raw file of one operating point, optionally with one value not finite."""
+    numbers = list(values.values())
     if garble is not None:
-        numbers[garble] = "1.2.3"
-    lines.append(f" 0\t{numbers[0]}")
-    lines += [f"\t{number}" for number in numbers[1:]]
-    path.write_text("\n".join(lines) + "\n")
+        numbers[garble] = float("nan")
+    write_raw(path, list(values), [numbers], plot="Operating Point")
 
 
 def string_values(scale=0.999):
@@ -33,7 +27,7 @@ def string_values(scale=0.999):
 
 def test_string_levels_known_answer(tmp_path):
     print("reading a string operating point with every tap 0.1% low")
-    write_raw(tmp_path / "string_op.raw", string_values())
+    write_string_op(tmp_path / "string_op.raw", string_values())
     gate, levels = model_bench.string_levels(tmp_path)
     assert gate[0] == 0
     assert gate[128] == pytest.approx(0.6 * 0.999, rel=1e-9)
@@ -45,21 +39,21 @@ def test_string_levels_fail_on_a_missing_or_garbled_tap(tmp_path):
     print("checking that a missing tap, a garbled value or a falling tap fails")
     values = string_values()
     del values["v(xdac.t200)"]
-    write_raw(tmp_path / "string_op.raw", values)
+    write_string_op(tmp_path / "string_op.raw", values)
     with pytest.raises(TableError, match="t200"):
         model_bench.string_levels(tmp_path)
 
-    write_raw(tmp_path / "string_op.raw", string_values(), garble=5)
-    with pytest.raises(TableError):
+    write_string_op(tmp_path / "string_op.raw", string_values(), garble=5)
+    with pytest.raises(BenchError, match="finite"):
         model_bench.string_levels(tmp_path)
 
     values = string_values()
     values["v(xdac.t100)"], values["v(xdac.t101)"] = values["v(xdac.t101)"], values["v(xdac.t100)"]
-    write_raw(tmp_path / "string_op.raw", values)
+    write_string_op(tmp_path / "string_op.raw", values)
     with pytest.raises(TableError, match="rise"):
         model_bench.string_levels(tmp_path)
 
-    with pytest.raises(TableError, match="no such file"):
+    with pytest.raises(BenchError, match="no such file"):
         model_bench.string_levels(tmp_path / "missing")
 
 
@@ -145,21 +139,6 @@ def test_parse_calibration_fails_on_a_short_log():
         model_bench.parse_calibration(CALIBRATION.replace("result", "reslut"))
     with pytest.raises(TableError, match="15 trials"):
         model_bench.parse_calibration(CALIBRATION.replace("trial code 3 sel72 0", "trial code x sel72 0"))
-
-
-def test_deck_gets_the_includes(tmp_path):
-    print("copying a deck with includes after its title")
-    source = tmp_path / "deck.sp"
-    source.write_text("Title line\n.param level=0.1125 slope=0\nR1 a b $ROOT/x\n.end\n")
-    model_bench.write_deck(source, tmp_path / "out.sp", [tmp_path / "header.spice"],
-                           {".param level=0.1125 slope=0": ".param level=0.2 slope=1e5"})
-    lines = (tmp_path / "out.sp").read_text().splitlines()
-    assert lines[0] == "Title line"
-    assert lines[1] == f".include {tmp_path / 'header.spice'}"
-    assert lines[2] == ".param level=0.2 slope=1e5"
-    assert lines[3] == f"R1 a b {model_bench.ROOT}/x"
-    with pytest.raises(BenchError, match="not found"):
-        model_bench.write_deck(source, tmp_path / "out.sp", [], {"missing line": "x"})
 
 
 def test_model_bench_needs_one_known_part(capsys):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tools import model, model_bench
+from tools import model, model_bench, spice_runs
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ("toltap_atten", "toltap_dac", "toltap_mux", "toltap_comparator")
@@ -28,13 +28,13 @@ def fitted_capacitance(folder, top):
     header(folder / "header.spice")
     (folder / "cells.spice").write_text(
         "\n".join((ROOT / "spice" / f"{block}.spice").read_text() for block in BLOCKS))
-    model_bench.write_kit_cells(folder / "kit_cells.spice")
+    spice_runs.write_kit_cells(folder / "kit_cells.spice")
     (folder / "toltap.spice").write_text(top)
     slots = model_bench.sequence(C1)
-    model_bench.write_sequence(folder / "sequence.spice", slots, 1.8)
+    spice_runs.write_sequence(folder / "sequence.spice", slots, 1.8)
     includes = [folder / name for name in ("header.spice", "cells.spice", "kit_cells.spice", "toltap.spice")]
-    model_bench.write_deck(ROOT / "benches/model_charging.sp", folder / "charging.sp", includes)
-    model_bench.run_spice(folder / "charging.sp", folder)
+    spice_runs.write_deck(ROOT / "benches/model_charging.sp", folder / "charging.sp", includes)
+    spice_runs.run_spice(folder / "charging.sp", folder)
     params = model.read_params(PARAMS)
     trials = model_bench.charging_trials(folder, slots, C1)
     return model.fit_tap_charging(trials, params)["tap_capacitance"]

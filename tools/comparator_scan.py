@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from tools.model_bench import (BenchError, EDGE_S, PREAMBLE, ROOT, SLOT_S, STROBE_S, progress, run_spice,
-                               write_deck, write_probe_top, write_sequence)
+from tools.spice_runs import (EDGE_S, PREAMBLE, ROOT, SLOT_S, STROBE_S, BenchError, progress, pwl, read_raw,
+                              run_spice, write_deck, write_probe_top, write_sequence)
 
 # Scan of tap3 less the level, in mV, at the conversion's step and at one ten times finer. The
 # finer step costs about three times as much a point, so it takes every other point.
@@ -34,34 +34,6 @@ REPLAY_TOLERANCE_V = 0.1e-3
 
 class ScanError(BenchError):
     pass
-
-
-def read_raw(path):
-    """Names and values of an ngspice binary raw file of one real analysis."""
-    path = Path(path)
-    if not path.is_file():
-        raise ScanError(f"{path}: no such file")
-    blob = path.read_bytes()
-    marker = blob.find(b"Binary:\n")
-    if marker < 0:
-        raise ScanError(f"{path}: not a binary raw file")
-    head = blob[:marker].decode(errors="replace")
-    if not re.search(r"^Flags: real", head, re.M):
-        raise ScanError(f"{path}: not a real analysis")
-    counts = [re.search(rf"^No\. {word}: (\d+)", head, re.M) for word in ("Variables", "Points")]
-    if not all(counts):
-        raise ScanError(f"{path}: no variable or point count")
-    variables, points = (int(count.group(1)) for count in counts)
-    names = re.findall(r"^[ \t]+\d+[ \t]+(\S+)[ \t]+\S+", head.partition("\nVariables:\n")[2], re.M)
-    if len(names) != variables:
-        raise ScanError(f"{path}: {len(names)} names for {variables} variables")
-    data = blob[marker + len(b"Binary:\n"):]
-    if len(data) != 8 * variables * points:
-        raise ScanError(f"{path}: {len(data)} bytes for {points} points of {variables} variables")
-    values = np.frombuffer(data, dtype="<f8").reshape(points, variables)
-    if not np.all(np.isfinite(values)):
-        raise ScanError(f"{path}: values that are not finite")
-    return [name.lower() for name in names], values
 
 
 def state_at(names, values, time):
@@ -180,10 +152,6 @@ def write_window(path, strobes, spacing):
         points += [(strobe + index * spacing, index % 2) for index in range(count + 1)]
     Path(path).write_text("* written by the comparator scan\n"
                           f"Vwindow window 0 {pwl(points)}\nRwindow window 0 1meg\n")
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.12g} {value:g}" for time, value in points) + ")"
 
 
 class Runner:

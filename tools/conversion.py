@@ -1,13 +1,14 @@
 """Whole-sensor conversion figures."""
 
-import os
+import subprocess
 import sys
 
 import numpy as np
 
-from tools.fitting import window_fit
-from tools.knee_correction import KNEE_FILE, clamp_code, read_knee
-from tools.measure import ramp_threshold, read_values, run_post, sample
+from tools.fitting import FitError, threshold_max_gm, window_fit
+from tools.knee_correction import KNEE_FILE, SCALE, KneeError, Readout, read_map
+from tools.measure import read_values, sample
+from tools.spice_runs import ROOT, BenchError, corner_includes, environment, progress, run_spice, write_deck
 from tools.wrdata import TableError, column, read_wrdata
 
 # The logic is not in the transistor figure. The power row adds the larger of its allowance
@@ -17,14 +18,19 @@ LOGIC_ALLOWANCE_UW = 30.0
 LOGIC_FLOW_UW = 36.4
 LOGIC_UW = max(LOGIC_ALLOWANCE_UW, LOGIC_FLOW_UW)
 RESET_LOW_V = 0.1
-SAMPLE_BEFORE_STEP_S = 5e-9
 SAMPLE_BEFORE_STROBE_S = 0.5e-9
-STAIR_TOLERANCE_V = 5e-3
 CODES = 256
 BITS = 8
+UNIT_DRAIN_V = 0.05
 
-TIMES = ["t_release", "t_done", "period", "t_force", "stair_time", "stair_start", "stair_step",
-         "stair_count", "vdd_current", "vref_current"]
+# Points where the conversion's operating point meets the DC sweep, and how far they may differ.
+# Another mismatch draw moves the unit device's current by several percent and tap3 by a
+# millivolt or so.
+UNIT_GATE_V = 0.6
+SAME_DRAW_TOLERANCE = 2e-3
+SAME_TAP_TOLERANCE_V = 20e-6
+
+TIMES = ["t_release", "t_done", "period", "vdd_current", "vref_current"]
 
 
 def bits(values, prefix, width):
@@ -38,23 +44,27 @@ def bits(values, prefix, width):
     return number
 
 
-def reference_line(wave, values):
-    """Gate and tap3 at the end of every stair of the reference sweep."""
-    count = int(values["stair_count"])
-    if count != values["stair_count"] or count < 5:
-        raise TableError(f"stair count {values['stair_count']} is not usable")
-    ends = values["t_force"] + values["stair_time"] * np.arange(1, count + 1) - SAMPLE_BEFORE_STEP_S
-    reset = sample(wave, "v(xtop.rst)", ends)
-    if np.any(reset > RESET_LOW_V):
-        raise TableError(f"tap reset is asserted during the reference sweep ({reset.max():.3f} V)")
-
-    # Check that the deck's staircase is the one described, so no sample falls on a ramp
-    gate = sample(wave, "v(gate)", ends)
-    expected = values["stair_start"] + values["stair_step"] * np.arange(count)
-    if np.any(np.abs(gate - expected) > STAIR_TOLERANCE_V):
-        worst = int(np.argmax(np.abs(gate - expected)))
-        raise TableError(f"stair {worst} reads {gate[worst]:.4f} V, expected {expected[worst]:.4f} V")
-    return gate, sample(wave, "v(tap3)", ends)
+def reference_line(sweep_table, wave):
+    """Gate and tap3 of the DC sweep, and the unit device's threshold, checked to come from the
+    conversion's own mismatch draw."""
+    sweep = column(sweep_table, "v-sweep")
+    current = -column(sweep_table, "i(vunit)")
+    gate = column(sweep_table, "v(gate)")
+    tap = column(sweep_table, "v(tap3)")
+    dc_current = float(np.interp(UNIT_GATE_V, sweep, current))
+    tran_current = -float(column(wave, "i(vunit)")[0])
+    if not dc_current > 0 or abs(tran_current / dc_current - 1) > SAME_DRAW_TOLERANCE:
+        raise TableError(f"unit device carries {tran_current:.6g} A in the conversion and {dc_current:.6g} A "
+                         f"in the DC reference at {UNIT_GATE_V} V, so the runs drew different mismatch")
+    held_gate = float(column(wave, "v(gate)")[0])
+    if not gate[0] <= held_gate <= gate[-1]:
+        raise TableError(f"gate starts the conversion at {held_gate:.4f} V, outside the DC sweep")
+    difference = float(column(wave, "v(tap3)")[0]) - float(np.interp(held_gate, gate, tap))
+    if abs(difference) > SAME_TAP_TOLERANCE_V:
+        raise TableError(f"tap3 at {held_gate:.4f} V differs by {difference * 1e3:.3f} mV between the conversion "
+                         "and the DC reference, so the runs drew different mismatch")
+    threshold = threshold_max_gm(sweep, current, UNIT_DRAIN_V)
+    return gate, tap, threshold
 
 
 def trial_codes(found):
@@ -89,16 +99,15 @@ def lower_crossing(wave, c1, vdd):
     return result
 
 
-def figures(values, wave, vdd, vref, knee=0):
+def figures(values, wave, sweep_table, vdd, vref, readout=Readout.knee(0)):
     vt_code = bits(values, "vt", 10)
     c1 = bits(values, "ca", 8)
     c2 = bits(values, "cb", 8)
     two_point = 3 * c1 + 1 - c2
-    if vt_code != clamp_code(two_point + knee):
-        raise TableError(f"vt_code {vt_code} does not follow from c1 {c1}, c2 {c2} and knee {knee}")
+    if vt_code != readout.code(c1, c2):
+        raise TableError(f"vt_code {vt_code} does not follow from c1 {c1} and c2 {c2} under {readout}")
 
-    threshold = ramp_threshold(wave, "v(unit_gate)", "i(vunit)")
-    gate, tap = reference_line(wave, values)
+    gate, tap, threshold = reference_line(sweep_table, wave)
     line = window_fit(gate, tap, threshold, top=vref)
 
     analog_uw = -(values["vdd_current"] * vdd + values["vref_current"] * vref) * 1e6
@@ -114,7 +123,9 @@ def figures(values, wave, vdd, vref, knee=0):
         "analog_power_uw": analog_uw,
         "vt_code": vt_code,
         "two_point_code": two_point,
-        "knee_codes": knee,
+        "map_c1_weight": readout.c1_weight / SCALE,
+        "map_c2_weight": readout.c2_weight / SCALE,
+        "map_offset_codes": readout.offset / SCALE,
         "c1": c1,
         "c2": c2,
         "vt_reported_v": reported,
@@ -125,16 +136,48 @@ def figures(values, wave, vdd, vref, knee=0):
     }
 
 
-def compute(folder, vref):
+def build_sequencer(folder):
+    """Icarus image of the sequencer, named relative to the run folder, because ngspice lowers the
+    case of model parameters and a corner's folder name has capitals."""
+    image = folder / "toltap_sar.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-o", str(image),
+                            str(ROOT / "rtl/toltap_sar.sv")], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"Icarus build of the sequencer failed: {build.stderr.strip()}")
+    return image.name
+
+
+def convert(folder, includes, vdd, vref, readout):
+    """One calibration on transistors and the DC reference of the same draw, with their figures."""
+    image = build_sequencer(folder)
+    write_deck(ROOT / "benches/conversion_dc.sp", folder / "conversion_dc.sp", includes)
+    run_spice(folder / "conversion_dc.sp", folder, "conversion")
+    write_deck(ROOT / "benches/conversion.sp", folder / "conversion.sp", includes,
+               {"$ROOT/build/rtl/toltap_sar.vvp": image})
+    run_spice(folder / "conversion.sp", folder, "conversion")
+    return read_figures(folder, vdd, vref, readout)
+
+
+def read_figures(folder, vdd, vref, readout):
     names = TIMES + [f"vt{bit}" for bit in range(10)] + [f"ca{bit}" for bit in range(8)] \
         + [f"cb{bit}" for bit in range(8)]
     values = read_values(folder / "conversion_result.txt", names)
     wave = read_wrdata(folder / "conversion_wave.txt")
-    return figures(values, wave, float(os.environ["SIGNOFF_VDD"]), vref, read_knee(KNEE_FILE))
+    return figures(values, wave, read_wrdata(folder / "conversion_dc.txt"), vdd, vref, readout)
 
 
 def main():
-    return run_post("conversion", compute)
+    try:
+        corner = environment()
+        includes, _ = corner_includes(corner)
+        result = convert(corner["folder"], includes, corner["vdd"], corner["vref"], read_map(KNEE_FILE))
+    except (BenchError, TableError, FitError, KneeError, KeyError, ValueError) as error:
+        print(f"conversion: {error}", file=sys.stderr)
+        return 1
+    progress("done", "conversion")
+    for figure, value in result.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":

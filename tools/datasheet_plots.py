@@ -60,8 +60,8 @@ def transfer(spec, output):
     plt.close(figure)
 
 
-def post_figures(path):
-    """Figures of one post log, 'name = value' lines."""
+def run_figures(path):
+    """Figures of one conversion's log, 'name = value' lines."""
     if not path.is_file():
         raise TableError(f"{path}: no such file")
     found = dict(re.findall(r"^(\w+) = (\S+)$", path.read_text(), re.M))
@@ -74,8 +74,8 @@ def vt_error(spec, output):
     """VT error at each corner and mismatch sample."""
     figure, axes = plt.subplots(figsize=SIZE)
     for position, corner in enumerate(CORNERS):
-        nominal = post_figures(spec / "conversion" / corner / "post.log")["vt_error_mv"]
-        samples = [post_figures(spec / "conversion" / f"{corner}_sample_{number}" / "post.log")["vt_error_mv"]
+        nominal = run_figures(spec / "conversion" / corner / "command.log")["vt_error_mv"]
+        samples = [run_figures(spec / "conversion" / f"{corner}_sample_{number}" / "command.log")["vt_error_mv"]
                    for number in range(1, SAMPLES + 1)]
         axes.scatter(np.full(SAMPLES, position) + np.linspace(-0.15, 0.15, SAMPLES), samples,
                      color=COLOURS[corner], marker="o", s=18, label="mismatch samples" if position == 0 else None)
@@ -97,9 +97,9 @@ def vt_error(spec, output):
 def conversion(spec, output, corner="tt_027C_1v80"):
     """Gate and tap3 through one calibration."""
     wave = read_wrdata(spec / "conversion" / corner / "conversion_wave.txt")
-    values = post_figures(spec / "conversion" / corner / "post.log")
+    values = run_figures(spec / "conversion" / corner / "command.log")
     time = column(wave, "time")
-    start = 3.42e-6
+    start = 0.42e-6
     shown = time >= start - 0.1e-6
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot((time[shown] - start) * 1e6, column(wave, "v(gate)")[shown], label="gate", linewidth=0.9)

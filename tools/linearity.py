@@ -19,6 +19,7 @@ LOWER_LEVEL = 24
 UPPER_LEVEL = 72
 ITERATION_LIMIT = 20
 ITERATION_TOLERANCE_V = 1e-4
+FLOAT_TOLERANCE_V = 1e-6
 
 
 def iterate_intercept(vg, tap, start):
@@ -62,8 +63,17 @@ def figures(taps, unit, vref):
         "nonlinearity_pct": fit["nonlinearity_pct"],
         "eta_top": eta,
         "headroom_codes": FULL_SCALE_CODE - (fit["intercept"] + upper / eta) / step,
-        "floor_mv": float(np.interp(floor_vg, vg, tap3)) * 1e3,
     }
+
+    # Give the floor only where the gate still sets tap3, which it does while tap3 falls with the
+    # gate all the way down from the window. Below that, tap3 floats on leakage.
+    below = (vg >= floor_vg) & (vg <= vt + WINDOW_OFFSET_V)
+    if np.all(np.diff(tap3[below]) >= -FLOAT_TOLERANCE_V):
+        result["floor_mv"] = float(np.interp(floor_vg, vg, tap3)) * 1e3
+    else:
+        lowest = vg[below][int(np.argmin(tap3[below]))]
+        notes.append(f"floor_mv not given, tap3 stops following the gate below {lowest:.3f} V and floats on "
+                     "leakage at the floor point")
 
     # Take the residual where the line meets level 24, which exists even when the tap
     # never falls that low
@@ -80,10 +90,10 @@ def figures(taps, unit, vref):
 
     result["vt_device_v"] = vt
     intercept, converged, iterations = iterate_intercept(vg, tap3, vt)
-    result["vt_iterated_v"] = intercept
-    if not converged:
-        notes.append(f"vt_iterated_v is the last value before the iteration stopped after "
-                     f"{iterations} steps without converging")
+    if converged:
+        result["vt_iterated_v"] = intercept
+    else:
+        notes.append(f"vt_iterated_v not given, the iteration stopped after {iterations} steps without converging")
     return result, notes
 
 

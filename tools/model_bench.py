@@ -1,6 +1,5 @@
 """Model bench."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -10,15 +9,16 @@ from pathlib import Path
 import numpy as np
 
 from tools import model
-from tools.conversion import figures as conversion_figures, trial_codes
+from tools.comparator_scan import comparator_scan
+from tools.conversion import convert, trial_codes
 from tools.fitting import FitError, threshold_max_gm
-from tools.knee_correction import KNEE_FILE, read_knee
-from tools.measure import read_values, sample
+from tools.knee_correction import KNEE_FILE, read_map
+from tools.measure import sample
+from tools.spice_runs import (EDGE_S, GATE_SLOT, PREAMBLE, RELEASE_S, ROOT, SAMPLE_BEFORE_STROBE_S, SLOT_S,
+                              STROBE_S, BenchError, corner_includes, environment, operating_point, progress,
+                              run_spice, write_deck, write_sequence)
 from tools.wrdata import TableError, column, read_wrdata
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = ("buf_1", "buf_2", "buf_4", "inv_1")
-KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 UNIT_DRAIN_V = 0.05
 WINDOW_OFFSET_V = 0.15
@@ -26,102 +26,13 @@ CODES = 256
 LEVELS = (24, 72)
 FIRST_TRIAL = 128
 
-# Start the charging run as the conversion leaves the core before reset is let go, with the tap
-# released at full scale and then at code 0.
-PREAMBLE = (255, 0)
-GATE_SLOT = len(PREAMBLE)
-COMPARATOR_LINE = "Xcomparator vdd vss tap3 level strobe out toltap_comparator"
-PROBED_LINE = "Xcomparator vdd vss tap3_probe level strobe out toltap_comparator\nVprobe tap3_probe tap3 pwl(0 0 1n 0)"
 M4_UNITS = 102
 
-# Sequencer timing of one bit
-PERIOD_S = 100e-9
-SLOT_S = 3 * PERIOD_S
-RELEASE_S = 50e-9
-STROBE_S = 250e-9
-EDGE_S = 1e-9
 # corners of the step window after each strobe, as in benches/step_window.spice
 WINDOW_SPACING_S = 0.25e-9
-SAMPLE_BEFORE_STROBE_S = 0.5e-9
 
-# Run limits, in seconds of wall time for one single-threaded run
-SPICE_LIMIT_S = 1800
+# Wall time of one calibration of the model
 LOGIC_LIMIT_S = 300
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def progress(text):
-    print(f"model: {text}", file=sys.stderr, flush=True)
-
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF",
-             "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set")
-    try:
-        numbers = {name: float(os.environ[name]) for name in names[3:]}
-    except ValueError as error:
-        raise BenchError(f"corner setting is not a number: {error}") from None
-    return {
-        "folder": Path(os.environ["SIGNOFF_DIR"]),
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "vdd": numbers["SIGNOFF_VDD"],
-        "vref": numbers["SIGNOFF_VREF"],
-        "temperature": numbers["SIGNOFF_TEMP"],
-    }
-
-
-def write_kit_cells(path):
-    """Copy the kit cells that the top level uses into the run folder."""
-    library = Path(os.environ.get("PDK_ROOT", "")) / KIT_LIBRARY
-    if not library.is_file():
-        raise BenchError(f"{library}: no such file, PDK_ROOT must point at the kit")
-    text = library.read_text()
-    cells = []
-    for name in KIT_CELLS:
-        match = re.search(rf"^\.subckt sky130_fd_sc_hd__{name} .*?^\.ends\b.*?$", text, re.S | re.M)
-        if not match:
-            raise BenchError(f"{library}: no cell sky130_fd_sc_hd__{name}")
-        cells.append(match.group(0))
-    path.write_text("\n".join(cells) + "\n")
-
-
-def write_deck(source, target, includes, replace=None):
-    """Copy a bench deck with the corner's includes after its title line."""
-    lines = Path(source).read_text().splitlines()
-    if not lines or not lines[0].strip():
-        raise BenchError(f"{source}: no title line")
-    body = "\n".join(lines[1:])
-    for old, new in (replace or {}).items():
-        if old not in body:
-            raise BenchError(f"{source}: {old} not found")
-        body = body.replace(old, new)
-    body = body.replace("$ROOT", str(ROOT))
-    head = [lines[0]] + [f".include {path}" for path in includes]
-    Path(target).write_text("\n".join(head) + "\n" + body + "\n")
-
-
-def run_spice(deck, folder):
-    """Run one deck single-threaded and fail on any error it reports."""
-    log = deck.with_suffix(".log")
-    progress(f"running {deck.name}")
-    try:
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=SPICE_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck.name} ran past {SPICE_LIMIT_S} s") from None
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error|fatal|aborted|simulation interrupted|unable to open", text,
-                                           re.I | re.M):
-        raise BenchError(f"{deck.name} failed, see {log}")
-    return text
 
 
 def thermal_voltage(temperature):
@@ -139,7 +50,7 @@ def unit_device(folder, corner):
 
 def string_levels(folder):
     """DC gate voltage at every code and the two comparison levels, from the string."""
-    values = read_raw_op(folder / "string_op.raw")
+    values = operating_point(folder / "string_op.raw")
     names = {24: "v(lvl24)", 72: "v(lvl72)"}
     gate = np.zeros(CODES)
     for code in range(1, CODES):
@@ -152,26 +63,6 @@ def string_levels(folder):
     return gate, {level: gate[level] for level in LEVELS}
 
 
-def read_raw_op(path):
-    """Node voltages of an ASCII raw file holding one operating point."""
-    if not path.is_file():
-        raise TableError(f"{path}: no such file")
-    text = path.read_text()
-    head, marker, tail = text.partition("Values:")
-    if not marker:
-        raise TableError(f"{path}: no values")
-    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", head.partition("Variables:")[2], re.M)
-    numbers = tail.split()
-    if not names or len(numbers) != len(names) + 1:
-        raise TableError(f"{path}: {len(names)} variables and {len(numbers)} values")
-    try:
-        values = [float(number) for number in numbers[1:]]
-    except ValueError as error:
-        raise TableError(f"{path}: {error}") from None
-    return {name.lower() if name.startswith("v(") else f"v({name.lower()})": value
-            for name, value in zip(names, values)}
-
-
 def printed_mv(log, name):
     """The one figure name printed in mV in a run's log, in volts."""
     found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
@@ -181,14 +72,6 @@ def printed_mv(log, name):
     if not np.isfinite(value):
         raise TableError(f"{name} is not finite")
     return value
-
-
-def write_probe_top(path):
-    """Copy of the top level with a source in front of the comparator's tap input."""
-    text = (ROOT / "spice/toltap.spice").read_text()
-    if text.count(COMPARATOR_LINE) != 1:
-        raise BenchError(f"top level has no single line {COMPARATOR_LINE!r}")
-    path.write_text(text.replace(COMPARATOR_LINE, PROBED_LINE))
 
 
 def upper_trip(folder, includes):
@@ -205,33 +88,6 @@ def sequence(c1):
         if code not in trials:
             raise BenchError(f"code {code} is not a trial of the search that ends at {c1}")
     return list(PREAMBLE) + trials
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + ")"
-
-
-def write_sequence(path, slots, vdd):
-    """Sources of code, tap reset and strobe for the charging run, the tap released and the
-    strobe low through the preamble."""
-    lines = ["* written by the model bench"]
-    for bit in range(8):
-        points = [(0.0, vdd * (slots[0] >> bit & 1))]
-        for slot, code in enumerate(slots[1:], start=1):
-            start = slot * SLOT_S
-            points += [(start, points[-1][1]), (start + EDGE_S, vdd * (code >> bit & 1))]
-        lines.append(f"Vcode{bit} code{bit} 0 {pwl(points)}")
-    reset = [(0.0, 0.0)]
-    strobe = [(0.0, 0.0)]
-    for slot in range(len(PREAMBLE), len(slots)):
-        start = slot * SLOT_S
-        reset += [(start, reset[-1][1]), (start + EDGE_S, vdd), (start + RELEASE_S, vdd),
-                  (start + RELEASE_S + EDGE_S, 0.0)]
-        strobe += [(start + STROBE_S, 0.0), (start + STROBE_S + EDGE_S, vdd),
-                   (start + SLOT_S, vdd), (start + SLOT_S + EDGE_S, 0.0)]
-    lines.append(f"Vtap_rst tap_rst 0 {pwl(reset)}")
-    lines.append(f"Vstrobe strobe 0 {pwl(strobe)}")
-    path.write_text("\n".join(lines) + "\n")
 
 
 def bracketing_slots(slots, c1):
@@ -355,13 +211,6 @@ def static_figures(fit):
     }
 
 
-def corner_includes(corner):
-    kit = corner["folder"] / "kit_cells.spice"
-    write_kit_cells(kit)
-    includes = [corner["header"], corner["netlist"], kit]
-    return includes, includes + [ROOT / "spice/toltap.spice"]
-
-
 def fit_bench(corner):
     """The model's static fits alone, the short part that the model fault reruns."""
     includes, top = corner_includes(corner)
@@ -377,19 +226,7 @@ def agreement_bench(corner):
     gate_level, levels, k = fit["gate_level"], fit["levels"], fit["k"]
 
     # convert on transistors
-    rtl = folder / "toltap_sar.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-o", str(rtl),
-                            str(ROOT / "rtl/toltap_sar.sv")], capture_output=True, text=True)
-    if build.returncode != 0:
-        raise BenchError(f"Icarus build of the sequencer failed: {build.stderr.strip()}")
-    # Name the image relative to the run folder, because ngspice lowers the case of model
-    # parameters and the corner's folder name has capitals.
-    write_deck(ROOT / "benches/conversion.sp", folder / "conversion.sp", includes,
-               {"$ROOT/build/rtl/toltap_sar.vvp": rtl.name})
-    run_spice(folder / "conversion.sp", folder)
-    transistor = conversion_figures(read_values(folder / "conversion_result.txt", []),
-                                    read_wrdata(folder / "conversion_wave.txt"), corner["vdd"],
-                                    corner["vref"], read_knee(KNEE_FILE))
+    transistor = convert(folder, includes, corner["vdd"], corner["vref"], read_map(KNEE_FILE))
 
     # fit C and the start value on the bracketing codes
     c1 = int(transistor["c1"])
@@ -419,7 +256,6 @@ def agreement_bench(corner):
     # Take the lower trip point from the scan in place, because tap3 still rises there and the
     # comparator's preamp lags it, and the upper one from the comparator's own bench, where tap3
     # has settled.
-    from tools.comparator_scan import comparator_scan
     scan = comparator_scan(folder, includes, slots, c1, corner["vdd"], window_s=WINDOW_SPACING_S)
     offsets = {24: scan["trip_c1_mv"] * 1e-3, 72: upper_trip(folder, includes)}
     params["offset24"] = offsets[24]

@@ -3,7 +3,9 @@
 `include "toltap_knee.svh"
 
 module toltap_sar_tb #(
-    parameter int KNEE = `TOLTAP_KNEE_CODES
+    parameter int MAP_C1     = `TOLTAP_MAP_C1,
+    parameter int MAP_C2     = `TOLTAP_MAP_C2,
+    parameter int MAP_OFFSET = `TOLTAP_MAP_OFFSET
 );
 
     localparam real PERIOD = 100.0;
@@ -25,7 +27,7 @@ module toltap_sar_tb #(
     int  failures = 0;
     int  checks = 0;
 
-    toltap_sar #(.KNEE_CODES(KNEE)) dut (.*);
+    toltap_sar #(.MAP_C1(MAP_C1), .MAP_C2(MAP_C2), .MAP_OFFSET(MAP_OFFSET)) dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -100,24 +102,25 @@ module toltap_sar_tb #(
         check((^{vt_code, c1, c2}) !== 1'bx, $sformatf("result known %b %b %b", vt_code, c1, c2));
     endtask
 
-    function automatic int corrected_code(int plain);
-        int value = plain + KNEE;
+    // Divide by 256 with rounding half up, written apart from the logic's shift.
+    function automatic int mapped_code(int found1, int found2);
+        int total = MAP_C1 * found1 + MAP_C2 * found2 + MAP_OFFSET;
+        int value = (total >= 0) ? (total + 128) / 256 : -((-total + 127) / 256);
         return (value < 0) ? 0 : (value > 1023) ? 1023 : value;
     endfunction
 
     task automatic ideal_case(input real threshold, input real factor);
-        int want1, want2, plain;
+        int want1, want2;
         real error;
         convert(threshold, factor, 0);
         want1 = expected_code(24.0 * STEP);
         want2 = expected_code(72.0 * STEP);
-        plain = 3 * want1 - want2 + 1;
         check(c1 == want1, $sformatf("c1 %0d, expected %0d", c1, want1));
         check(c2 == want2, $sformatf("c2 %0d, expected %0d", c2, want2));
-        check(vt_code == corrected_code(plain), $sformatf("vt_code %0d, expected %0d with knee %0d", vt_code, corrected_code(plain), KNEE));
+        check(vt_code == mapped_code(c1, c2), $sformatf("vt_code %0d, expected %0d", vt_code, mapped_code(c1, c2)));
         error = (3 * c1 - c2 + 1) * LSB - threshold;
         check(error <= 4.7e-3 && error >= -4.7e-3, $sformatf("two-point VT error %0.2f mV", error * 1e3));
-        $display("vt %0.4f V eta %0.3f: c1 %0d c2 %0d vt_code %0d (knee %0d) two-point error %0.2f mV", threshold, factor, c1, c2, vt_code, KNEE, error * 1e3);
+        $display("vt %0.4f V eta %0.3f: c1 %0d c2 %0d vt_code %0d (map %0d %0d %0d) two-point error %0.2f mV", threshold, factor, c1, c2, vt_code, MAP_C1, MAP_C2, MAP_OFFSET, error * 1e3);
     endtask
 
     // Assert reset from X after time zero, so that every process already waits on the edge.
@@ -135,7 +138,7 @@ module toltap_sar_tb #(
 
         convert(0.54, 0.72, 1);
         check(c1 == 0 && c2 == 255, $sformatf("forced codes c1 %0d c2 %0d", c1, c2));
-        check(vt_code == corrected_code(-254), $sformatf("clamped result %0d with knee %0d", vt_code, KNEE));
+        check(vt_code == mapped_code(0, 255), $sformatf("result %0d at c1 0 and c2 255", vt_code));
 
         $display("%0d passed, %0d failed", checks - failures, failures);
         if (failures != 0) $fatal(1, "sequencer testbench failed");

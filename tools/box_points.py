@@ -1,0 +1,107 @@
+"""VT error at recorded points of the operating box."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tools.knee_correction import FIELDS, FIGURE, KNEE_FILE, KneeError, map_errors_mv, read_map
+
+STATUS_FIELDS = FIELDS + ["status"]
+
+
+def collect_points(run_folder):
+    """Every conversion below a signoff run folder, a failed one kept with its status."""
+    rows = []
+    for log in sorted(Path(run_folder).rglob("command.log")):
+        parts = log.relative_to(run_folder).parts
+        if "conversion" not in parts:
+            continue
+        corner, _, sample = parts[parts.index("conversion") + 1].partition("_sample_")
+        found = dict(FIGURE.findall(log.read_text()))
+        row = {"corner": corner, "sample": sample or "nominal"}
+        if all(name in found for name in FIELDS[2:]):
+            row.update({name: float(found[name]) for name in FIELDS[2:]}, status="ok")
+        else:
+            row.update({name: float("nan") for name in FIELDS[2:]}, status="failed")
+        rows.append(row)
+    if not rows:
+        raise KneeError(f"{run_folder}: no conversion logs")
+    return rows
+
+
+def write_points(rows, run, path):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {run}\n")
+        writer = csv.DictWriter(handle, STATUS_FIELDS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({name: row[name] if name in ("corner", "sample", "status") else f"{row[name]:.6g}"
+                             for name in STATUS_FIELDS})
+
+
+def read_points(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KneeError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# "):
+        raise KneeError(f"{path}: first line must name the run")
+    rows = []
+    for row in csv.DictReader(lines[1:]):
+        if row.get("status") not in ("ok", "failed"):
+            raise KneeError(f"{path}: row {row} has no status")
+        try:
+            rows.append({"corner": row["corner"], "sample": row["sample"], "status": row["status"],
+                         **{name: float(row[name]) for name in FIELDS[2:]}})
+        except (KeyError, TypeError, ValueError) as error:
+            raise KneeError(f"{path}: {error}") from None
+    if not rows:
+        raise KneeError(f"{path}: no conversions")
+    return lines[0][2:], rows
+
+
+def errors_under(readout, rows):
+    """VT error of every converted row under a readout map, in mV."""
+    done = [row for row in rows if row["status"] == "ok"]
+    return done, map_errors_mv(readout, [row["c1"] for row in done], [row["c2"] for row in done],
+                               [row["vt_line_v"] for row in done])
+
+
+def summary(readout, rows):
+    done, errors = errors_under(readout, rows)
+    lines = [f"{row['corner']} {row['sample']}: c1 {row['c1']:.0f}, c2 {row['c2']:.0f}, "
+             f"error {error:+.1f} mV" for row, error in zip(done, errors)]
+    failed = [f"{row['corner']} {row['sample']}: failed" for row in rows if row["status"] != "ok"]
+    if len(errors):
+        worst = int(np.argmax(np.abs(errors)))
+        lines.append(f"worst {errors[worst]:+.1f} mV at {done[worst]['corner']} {done[worst]['sample']}, "
+                     f"range {errors.min():+.1f} to {errors.max():+.1f} mV under {readout}")
+    return lines + failed
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--collect", metavar="FOLDER", help="signoff run folder to record first")
+    parser.add_argument("--run", help="description of that run, with --collect")
+    parser.add_argument("--record", required=True, help="CSV record of the points")
+    arguments = parser.parse_args()
+    try:
+        if arguments.collect:
+            if not arguments.run:
+                raise KneeError("--collect needs --run")
+            write_points(collect_points(Path(arguments.collect)), arguments.run, arguments.record)
+        run, rows = read_points(arguments.record)
+        readout = read_map(KNEE_FILE)
+    except (KneeError, OSError) as error:
+        print(f"box_points: {error}", file=sys.stderr)
+        return 1
+    print(f"{arguments.record}: {run}")
+    print("\n".join(summary(readout, rows)))
+    return 0 if all(row["status"] == "ok" for row in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
