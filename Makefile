@@ -7,9 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_027C_1v80
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := toltap_atten toltap_comparator toltap_dac toltap_mux
+NOISE_CORNERS ?= tt_027C_1v80 ss_n40C_1v71 ff_125C_1v89 fs_125C_1v89 ff_n40C_1v71
 
 .PHONY: all deps rtl generated layout plots demo test unit signoff pending gmid knee readout-map \
-	own-points seeds crossings model-threshold model-crossing logic flow clean
+	own-points seeds crossings model-threshold model-crossing noise logic flow clean
 
 all: rtl layout
 
@@ -95,7 +96,15 @@ model-threshold: deps rtl
 	$(PYTHON) -m tools.model_records threshold
 
 model-crossing: deps rtl layout
-	$(PYTHON) -m tools.model_records crossing
+	$(PYTHON) -m tools.model_records crossing --jobs $(JOBS)
+
+# noise estimate from .noise at each lock corner, one run after another, recorded in doc/noise.md
+noise: deps rtl layout
+	@for corner in $(NOISE_CORNERS); do \
+		echo "noise estimate at $$corner"; \
+		signoff sim $(CONFIG) noise --corner $$corner --out build/noise/$$corner || exit 1; \
+	done
+	$(PYTHON) -m tools.noise --record $(NOISE_CORNERS:%=build/noise/%)
 
 # run the logic bench or the logic's flow alone
 logic:

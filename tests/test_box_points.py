@@ -60,3 +60,12 @@ def test_missing_or_garbled_record_fails(tmp_path):
         box_points.read_points(path)
     with pytest.raises(KneeError):
         box_points.collect_points(tmp_path / "empty")
+
+
+def test_by_corner_known_answer(tmp_path):
+    print("a nominal run and two samples at one corner give its nominal and the samples' range")
+    make_run(tmp_path, {"tt_027C_1v80": LOG.format(c1=100, c2=180, line=150 * LSB_MV / 1e3),
+                        "tt_027C_1v80_sample_1": LOG.format(c1=100, c2=181, line=150 * LSB_MV / 1e3),
+                        "tt_027C_1v80_sample_2": LOG.format(c1=101, c2=181, line=150 * LSB_MV / 1e3)})
+    rows = box_points.collect_points(tmp_path)
+    assert box_points.by_corner(Readout.knee(28), rows) == ["tt_027C_1v80: -2.3 mV, 2 samples -4.7 to +2.3 mV"]

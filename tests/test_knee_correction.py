@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tools import knee_correction
-from tools.knee_correction import KneeError, Readout
+from tools.knee_correction import LSB_MV as LSB, KneeError, Readout
 
 
 def test_knee_from_errors_known_answer():
@@ -165,3 +165,27 @@ def test_record_without_run_line_fails(tmp_path):
     record.write_text("corner,sample,c1,c2,vt_line_v,two_point_vt_error_mv\ntt,nominal,100,180,0.45,-100\n")
     with pytest.raises(KneeError):
         knee_correction.read_record(record)
+
+
+def test_rounding_and_feasibility_known_answer():
+    print("weights 3 and -1 round to within 2.5 codes, and a map's worst grows by that and 3 sigma")
+    assert knee_correction.rounding_mv(Readout.knee(0)) == pytest.approx(2.5 * LSB, abs=1e-9)
+    assert knee_correction.rounding_mv(Readout(-120, 512, 0)) == pytest.approx((632 / 512 + 0.5) * LSB, abs=1e-9)
+    rows = [{"c1": 100.0, "c2": 180.0, "vt_line_v": (121 + 2) * LSB / 1e3},
+            {"c1": 90.0, "c2": 160.0, "vt_line_v": (111 - 3) * LSB / 1e3}]
+    for order in (rows, rows[::-1]):
+        worst, bound = knee_correction.feasibility(Readout.knee(0), order, noise_codes=1.0)
+        assert worst == pytest.approx(3 * LSB, abs=1e-9)
+        assert bound == pytest.approx((3 + 2.5 + 3) * LSB, abs=1e-9)
+
+
+def test_map_judged_at_own_points():
+    print("a map whose own points lie 5 mV or less past its corners is kept, 6 mV past is not")
+    corner = [{"c1": 100.0, "c2": 180.0, "vt_line_v": (121 - 4) * LSB / 1e3}]
+    near = [{"c1": 90.0, "c2": 160.0, "vt_line_v": (111 - 6) * LSB / 1e3}]
+    far = [{"c1": 90.0, "c2": 160.0, "vt_line_v": (111 - 7) * LSB / 1e3}]
+    corners, points, kept = knee_correction.judge_at_points(Readout.knee(0), corner, near)
+    assert (round(corners / LSB), round(points / LSB), kept) == (4, 6, True)
+    assert knee_correction.judge_at_points(Readout.knee(0), corner, far)[2] is False
+    with pytest.raises(KneeError):
+        knee_correction.judge_at_points(Readout.knee(0), corner, [])

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tools.knee_correction import FIELDS, FIGURE, KNEE_FILE, KneeError, map_errors_mv, read_map
+from tools.knee_correction import FIELDS, FIGURE, KNEE_FILE, KneeError, Readout, map_errors_mv, read_map
 
 STATUS_FIELDS = FIELDS + ["status"]
 
@@ -70,6 +70,25 @@ def errors_under(readout, rows):
                                [row["vt_line_v"] for row in done])
 
 
+def by_corner(readout, rows):
+    """Nominal error and the samples' range at each corner, in mV."""
+    done, errors = errors_under(readout, rows)
+    corners = {}
+    for row, error in zip(done, errors):
+        entry = corners.setdefault(row["corner"], {"nominal": None, "samples": []})
+        if row["sample"] == "nominal":
+            entry["nominal"] = error
+        else:
+            entry["samples"].append(error)
+    lines = []
+    for corner, entry in corners.items():
+        nominal = "no nominal run" if entry["nominal"] is None else f"{entry['nominal']:+.1f} mV"
+        samples = (f", {len(entry['samples'])} samples {min(entry['samples']):+.1f} to {max(entry['samples']):+.1f} mV"
+                   if entry["samples"] else "")
+        lines.append(f"{corner}: {nominal}{samples}")
+    return lines
+
+
 def summary(readout, rows):
     done, errors = errors_under(readout, rows)
     lines = [f"{row['corner']} {row['sample']}: c1 {row['c1']:.0f}, c2 {row['c2']:.0f}, "
@@ -87,6 +106,8 @@ def main():
     parser.add_argument("--collect", metavar="FOLDER", help="signoff run folder to record first")
     parser.add_argument("--run", help="description of that run, with --collect")
     parser.add_argument("--record", required=True, help="CSV record of the points")
+    parser.add_argument("--map", type=int, nargs=3, metavar=("C1", "C2", "OFFSET"),
+                        help="judge under this map, in 1/256 of a code, in place of the committed one")
     arguments = parser.parse_args()
     try:
         if arguments.collect:
@@ -94,12 +115,12 @@ def main():
                 raise KneeError("--collect needs --run")
             write_points(collect_points(Path(arguments.collect)), arguments.run, arguments.record)
         run, rows = read_points(arguments.record)
-        readout = read_map(KNEE_FILE)
+        readout = Readout(*arguments.map) if arguments.map else read_map(KNEE_FILE)
     except (KneeError, OSError) as error:
         print(f"box_points: {error}", file=sys.stderr)
         return 1
     print(f"{arguments.record}: {run}")
-    print("\n".join(summary(readout, rows)))
+    print("\n".join(summary(readout, rows) + by_corner(readout, rows)))
     return 0 if all(row["status"] == "ok" for row in rows) else 1
 
 

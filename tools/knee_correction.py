@@ -21,6 +21,10 @@ SCALE = 1 << SHIFT
 NAMES = ("TOLTAP_MAP_C1", "TOLTAP_MAP_C2", "TOLTAP_MAP_OFFSET")
 WEIGHT_C2_LIMIT = 2.0
 
+# A fitted map is kept only if its worst error at the own points lies within this of its worst at
+# the five corners.
+OWN_POINTS_MARGIN_MV = 5.0
+
 # Corners whose nominal runs set a fitted map
 FIT_CORNERS = ("tt_027C_1v80", "ss_n40C_1v71", "ff_125C_1v89", "fs_125C_1v89", "ff_n40C_1v71")
 FIELDS = ["corner", "sample", "c1", "c2", "vt_line_v", "two_point_vt_error_mv"]
@@ -132,6 +136,34 @@ def exact_errors_mv(readout, c1, c2, line_v):
     return readout.exact(c1, c2) * LSB_MV - np.asarray(line_v, dtype=float) * 1e3
 
 
+def rounding_mv(readout):
+    """Largest error that the rounding of c1 and c2 can add, each within half a code of its
+    crossing, plus the logic's own rounding of the result."""
+    return (abs(readout.c1_weight) + abs(readout.c2_weight)) / SCALE / 2 * LSB_MV + LSB_MV / 2
+
+
+def feasibility(readout, rows, noise_codes=0.0):
+    """Worst error of a map at the recorded conversions, and that worst grown by the rounding of
+    c1 and c2 and by three sigma of the VT code's noise, in mV."""
+    errors = exact_errors_mv(readout, [row["c1"] for row in rows], [row["c2"] for row in rows],
+                             [row["vt_line_v"] for row in rows])
+    worst = float(np.max(np.abs(errors)))
+    return worst, worst + rounding_mv(readout) + 3 * noise_codes * LSB_MV
+
+
+def judge_at_points(readout, corner_rows, point_rows):
+    """Worst error under the map at the fit corners and at the own points, and whether the
+    points lie within the margin of the corners."""
+    def worst(rows):
+        errors = map_errors_mv(readout, [row["c1"] for row in rows], [row["c2"] for row in rows],
+                               [row["vt_line_v"] for row in rows])
+        return float(np.max(np.abs(errors)))
+    if not point_rows:
+        raise KneeError("no own points to judge the map at")
+    corners, points = worst(corner_rows), worst(point_rows)
+    return corners, points, points <= corners + OWN_POINTS_MARGIN_MV
+
+
 def collect(run_folder):
     """Rows of every conversion below a signoff run folder, from its command logs."""
     rows = []
@@ -214,6 +246,8 @@ def main():
     parser.add_argument("--run", help="description of that run, with --collect")
     parser.add_argument("--kind", choices=("knee", "map"), default="knee",
                         help="knee correction alone, or weights fitted on the five corners")
+    parser.add_argument("--points", help="own points' record, which a fitted map must hold")
+    parser.add_argument("--noise", type=float, default=0.0, help="rms noise of the VT code, in codes")
     arguments = parser.parse_args()
 
     try:
@@ -227,6 +261,21 @@ def main():
         readout = readout_from_record(rows, arguments.kind)
         errors = map_errors_mv(readout, [row["c1"] for row in rows], [row["c2"] for row in rows],
                                [row["vt_line_v"] for row in rows])
+        worst, bound = feasibility(readout, rows, arguments.noise)
+        print(f"{readout}: worst {worst:.1f} mV over the record before rounding, {bound:.1f} mV with the "
+              f"rounding of c1 and c2 ({rounding_mv(readout):.1f} mV) and 3 sigma of noise")
+        if arguments.kind == "map":
+            from tools.box_points import read_points
+            if not arguments.points:
+                raise KneeError("a fitted map needs --points, the own points that it must hold")
+            _, points = read_points(arguments.points)
+            done = [row for row in points if row["status"] == "ok"]
+            corners, at_points, kept = judge_at_points(readout, rows, done)
+            print(f"worst {corners:.1f} mV at the record's conversions and {at_points:.1f} mV at "
+                  f"{len(done)} own points")
+            if not kept:
+                raise KneeError(f"map not kept, the own points lie more than {OWN_POINTS_MARGIN_MV} mV "
+                                "past the corners")
         write_map(readout, run, arguments.kind, errors)
     except (KneeError, OSError) as error:
         print(f"knee_correction: {error}", file=sys.stderr)

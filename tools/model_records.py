@@ -79,11 +79,11 @@ def vref_values():
     return [1.2 + (step - middle) * VREF_STEP_V for step in range(VREF_STEPS)]
 
 
-def crossing_steps():
+def crossing_steps(jobs=None):
     """Model bench at ff with vref stepped, so the lower crossing moves across one code."""
     values = ",".join(f"{value:.5f}" for value in vref_values())
     words = ["signoff", "sim", CONFIG, "model", "--corner", CROSSING_CORNER, "--samples", "0",
-             "--at", f"vref={values}"]
+             "--at", f"vref={values}"] + (["-j", str(jobs)] if jobs else [])
     print(f"running {shlex.join(words)}", flush=True)
     start = time.monotonic()
     process = subprocess.run(words, capture_output=True, text=True)
@@ -131,6 +131,7 @@ def main(argv=None):
     parser.add_argument("record", choices=("threshold", "crossing"))
     parser.add_argument("--runs", type=Path, default=RUNS,
                         help="folder of the model bench's runs, one subfolder a corner")
+    parser.add_argument("--jobs", type=int, help="cores for the crossing record's runs")
     args = parser.parse_args(argv)
     OUTPUT.mkdir(parents=True, exist_ok=True)
     try:
@@ -141,7 +142,7 @@ def main(argv=None):
                 lines += threshold_table(source, corner, rows)
             misses = 0
         else:
-            command, results = crossing_steps()
+            command, results = crossing_steps(args.jobs)
             lines, misses = crossing_table(command, results)
     except (BenchError, ValueError) as error:
         print(f"model records: {error}", file=sys.stderr)

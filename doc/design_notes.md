@@ -272,9 +272,26 @@ GDS before and after the move finds them identical.
 
 ### One analysis per run with d_cosim
 A .dc sweep after the conversion transient failed, because Icarus's simulation cannot be started a
-second time in one ngspice run. The reference line of the attenuator is therefore taken in the
-same transient, as a staircase on the gate of the same instance before reset is released, with the
-clock stopped.
+second time in one ngspice run ("This VVP simulation has already run and can not be reused", also
+with the sweep placed first). The reference line was then taken in the same transient, as a
+staircase on the gate of the same instance before reset was released, with the clock stopped,
+until the staircase gave way to a DC run of its own (Reference line on transient stairs).
+
+### Reference line on transient stairs
+The staircase held each of its 21 stairs of 35 mV for 150 ns, and its line's intercept lay 3.9 mV
+above the DC line of the nonlinearity row at tt, 1.7 mV above at ss and 3.0 mV below at ff. The
+conversion is now a command bench that runs two decks with the same seed: a DC sweep of the gate
+(0.3 to 1.2 V in 2 mV steps) with the unit device on the same sweep, and then the calibration.
+Mismatch is drawn instance by instance in netlist order, so both decks place the unit device
+first and the attenuator second (the top level now instantiates the attenuator ahead of its other
+blocks), and the draw is checked at the calibration's operating point: the unit device's current
+at 0.6 V must agree within 0.2%, and tap3 with the gate held at 0.9 V for the first 10 ns within
+20 uV. The DC deck holds the unit device and the attenuator alone, because in the simulator's
+HSPICE compatibility mode every point of a DC sweep of the whole sensor restarts the operating
+point search with gmin stepping, 1.5 s a point with the extracted DAC. Nothing else loads tap3 in
+DC. The calibration no longer runs a staircase first, so its transient is 3 us shorter. At
+tt_027C_1v80 the VT error moved from −16.8 to −12.9 mV, as the staircase's offset said, with c1
+and c2 unchanged.
 
 ### Staircase from a B source stalled the time step
 A staircase written as a B source with floor() has steps that the integrator cannot find, and the
@@ -416,8 +433,8 @@ thin the scan or the mismatch samples, and the time stays on the pending list (c
 With rst_n low from time zero and no clock edge before its release, Icarus saw no falling edge
 of rst_n, so every register stayed unknown and the calibration never started. The conversion
 bench now asserts reset at 10 ns, as a tester does, and the sequencer testbench starts reset from
-an unknown level. The conversion's post script fails if the tap reset is not low during the
-reference staircase, which catches unknown outputs driven to mid-rail.
+an unknown level. An unknown output driven to mid-rail fails the conversion's reading of the
+result registers.
 
 ## Real-number model
 
