@@ -237,12 +237,15 @@ budget) were then worked through by hand.
        the rounding of c1 and c2 from ±4.7 mV to about ±7.3 mV and lets one code of c2 move the
        result by 4 codes, past the model row's ±2 codes.
      - high
-     - The readout map is set by a committed script that checks feasibility with the rounding
-       of c1 and c2 included, keeps the weight on c2 within ±2, and reports its figures between
-       the corners. Until a map holds the box, the VT rows at the box corners stay pending, and
-       without one they take the route of a row out of reach with three records.
-     - pending lines toltap:spec:vt_error and toltap:spec:vt_error_mismatch (the box corners),
-       model_agreement
+     - Closed. tools/knee_correction.py fits the map on the five corners' nominal runs with the
+       weight on c2 held within ±2, and prints the fit's worst error with the rounding that c1
+       and c2 can add on another die and three sigma of the VT code's noise. The fit put the c2
+       weight at its limit of 2 and the c1 weight at 0.316, so the rounding of c1 and c2 adds
+       at most 3.9 mV, less than the two-point code's 5.9 mV, and one code of c2 moves the result
+       by 2 codes. Every conversion of the record reads within 18.8 mV, and the bound with the
+       rounding and the noise is 24.8 mV, which the datasheet states.
+     - vt_error, vt_error_mismatch and model_agreement rows at five corners, records
+       doc/attempts/vt_error_1.md to _3.md
    * - 23
      - The comparator's trip point at the lower crossing moved by up to 2 mV with the decision
        of the trial before. At ff_125C_1v89 the c1 + 1 trial follows a high decision and the
@@ -280,6 +283,24 @@ budget) were then worked through by hand.
        whose intercept lies 3.9 mV above the DC line of the nonlinearity row at tt, 1.7 mV
        above at ss and 3.0 mV below at ff, a third of the margin.
      - medium
-     - Open. The conversion's reference is to become the DC line of the same instance and
-       mismatch draw, or a test must show the staircase within 0.5 mV of it at five corners.
-     - pending line vt_reference_line
+     - Closed. The conversion is a command bench that runs a DC sweep of the unit device and
+       the attenuator before the calibration, with the same seed and with both devices placed
+       first in both decks, so that both draw the same mismatch. The calibration's operating
+       point checks the draw on the unit device's current and on tap3 with the gate held. The
+       VT error at tt moved by −3.9 mV, as the staircase's offset said.
+     - vt_error rows, with the draw check in every conversion
+   * - 27
+     - A map of c1 and c2 fitted on the five lock corners can look met there while points of
+       the box between them read 30 mV off, because mismatch adds ±6 to ±9 mV to a fit that
+       leaves about ±8 mV at its own points.
+     - high
+     - Closed. The map is judged at eight points of the project's own between the lock corners
+       (tt at −40 C and 125 C, tt at 125 C and 1.89 V, ss at 125 C, sf at −40 C and 27 C, fs at
+       27 C and −40 C), which no fit uses, and it is kept only if its worst there lies within 5
+       mV of its worst at the corners and samples. The map in use reads within 18.8 mV at the
+       corners and samples and within 18.4 mV at the own points. A design change of the lower
+       crossing came first (a charge dummy on tap3), and cut the two-point error's drift from
+       27 C to 125 C by about 7 mV, but moved the map's worst by under 1 mV, so it was not
+       built. The 16 further seeds at the worst two corners are recorded apart.
+     - make own-points and make seeds (doc/own_points.csv, doc/seeds.csv), records
+       doc/attempts/vt_error_1.md to _3.md

@@ -1,25 +1,16 @@
 import numpy as np
 import pytest
 
+from tests.conversion_logs import LOG, make_run
 from tools import box_points
 from tools.knee_correction import KneeError, LSB_MV, Readout
-
-LOG = "conversion: running conversion.sp\nc1 = {c1}\nc2 = {c2}\nvt_line_v = {line}\ntwo_point_vt_error_mv = -90\n"
-
-
-def make_run(folder, logs):
-    for name, text in logs.items():
-        log = folder / "spec" / "conversion" / name / "command.log"
-        log.parent.mkdir(parents=True)
-        log.write_text(text)
-
 
 def test_points_known_answer(tmp_path):
     print("two points under a knee of 28 codes: 3 c1 - c2 + 29 against the line, in both orders")
     line_a = 150 * LSB_MV / 1e3
     line_b = 120 * LSB_MV / 1e3
-    make_run(tmp_path, {"tt_125C_1v80": LOG.format(c1=100, c2=180, line=line_a),
-                        "sf_n40C_1v71_sample_2": LOG.format(c1=90, c2=160, line=line_b)})
+    make_run(tmp_path, {"tt_125C_1v80": LOG.format(c1=100, c2=180, line=line_a, error=-90),
+                        "sf_n40C_1v71_sample_2": LOG.format(c1=90, c2=160, line=line_b, error=-90)})
     rows = box_points.collect_points(tmp_path)
     record = tmp_path / "points.csv"
     box_points.write_points(rows, "test run", record)
@@ -35,7 +26,7 @@ def test_points_known_answer(tmp_path):
 
 def test_failed_point_is_recorded(tmp_path):
     print("a point whose conversion printed no figures is kept as failed")
-    make_run(tmp_path, {"tt_125C_1v80": LOG.format(c1=100, c2=180, line=0.35),
+    make_run(tmp_path, {"tt_125C_1v80": LOG.format(c1=100, c2=180, line=0.35, error=-90),
                         "ss_125C_1v71": "conversion: conversion.sp failed, see conversion.log\n"})
     rows = box_points.collect_points(tmp_path)
     assert sorted(row["status"] for row in rows) == ["failed", "ok"]
@@ -64,8 +55,8 @@ def test_missing_or_garbled_record_fails(tmp_path):
 
 def test_by_corner_known_answer(tmp_path):
     print("a nominal run and two samples at one corner give its nominal and the samples' range")
-    make_run(tmp_path, {"tt_027C_1v80": LOG.format(c1=100, c2=180, line=150 * LSB_MV / 1e3),
-                        "tt_027C_1v80_sample_1": LOG.format(c1=100, c2=181, line=150 * LSB_MV / 1e3),
-                        "tt_027C_1v80_sample_2": LOG.format(c1=101, c2=181, line=150 * LSB_MV / 1e3)})
+    make_run(tmp_path, {"tt_027C_1v80": LOG.format(c1=100, c2=180, line=150 * LSB_MV / 1e3, error=-90),
+                        "tt_027C_1v80_sample_1": LOG.format(c1=100, c2=181, line=150 * LSB_MV / 1e3, error=-90),
+                        "tt_027C_1v80_sample_2": LOG.format(c1=101, c2=181, line=150 * LSB_MV / 1e3, error=-90)})
     rows = box_points.collect_points(tmp_path)
     assert box_points.by_corner(Readout.knee(28), rows) == ["tt_027C_1v80: -2.3 mV, 2 samples -4.7 to +2.3 mV"]

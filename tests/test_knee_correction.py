@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from tests.conversion_logs import LOG, make_run
 from tools import knee_correction
 from tools.knee_correction import LSB_MV as LSB, KneeError, Readout
 
@@ -109,16 +110,6 @@ def test_fit_map_fails_on_too_few_or_bad_points(bad):
         knee_correction.fit_map(c1, c2, line)
 
 
-LOG = "conversion: running conversion.sp\nc1 = {c1}\nc2 = {c2}\nvt_line_v = {line}\ntwo_point_vt_error_mv = {error}\n"
-
-
-def make_run(folder, logs):
-    for name, text in logs.items():
-        log = folder / "spec" / "conversion" / name / "command.log"
-        log.parent.mkdir(parents=True)
-        log.write_text(text)
-
-
 def test_collect_and_round_trip(tmp_path):
     print("two command logs are collected, recorded and read back")
     make_run(tmp_path, {"tt_027C_1v80": "cycles = 51\n" + LOG.format(c1=100, c2=180, line=0.45, error=-110.5),
@@ -129,7 +120,7 @@ def test_collect_and_round_trip(tmp_path):
     record = tmp_path / "record.csv"
     knee_correction.write_record(rows, "test run", record)
     run, read = knee_correction.read_record(record)
-    assert run == "test run" and read == rows
+    assert run == "test run" and read == [{name: row[name] for name in knee_correction.FIELDS} for row in rows]
     readout = knee_correction.readout_from_record(read, "knee")
     assert readout == Readout.knee(44)
     svh = tmp_path / "map.svh"

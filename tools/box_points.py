@@ -1,66 +1,28 @@
 """VT error at recorded points of the operating box."""
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from tools.knee_correction import FIELDS, FIGURE, KNEE_FILE, KneeError, Readout, map_errors_mv, read_map
+from tools.knee_correction import (FIELDS, KNEE_FILE, KneeError, Readout, collect, map_errors_mv, read_map,
+                                   read_record, write_record)
 
 STATUS_FIELDS = FIELDS + ["status"]
 
 
 def collect_points(run_folder):
     """Every conversion below a signoff run folder, a failed one kept with its status."""
-    rows = []
-    for log in sorted(Path(run_folder).rglob("command.log")):
-        parts = log.relative_to(run_folder).parts
-        if "conversion" not in parts:
-            continue
-        corner, _, sample = parts[parts.index("conversion") + 1].partition("_sample_")
-        found = dict(FIGURE.findall(log.read_text()))
-        row = {"corner": corner, "sample": sample or "nominal"}
-        if all(name in found for name in FIELDS[2:]):
-            row.update({name: float(found[name]) for name in FIELDS[2:]}, status="ok")
-        else:
-            row.update({name: float("nan") for name in FIELDS[2:]}, status="failed")
-        rows.append(row)
-    if not rows:
-        raise KneeError(f"{run_folder}: no conversion logs")
-    return rows
+    return collect(run_folder, keep_failed=True)
 
 
 def write_points(rows, run, path):
-    with open(path, "w", newline="") as handle:
-        handle.write(f"# {run}\n")
-        writer = csv.DictWriter(handle, STATUS_FIELDS)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({name: row[name] if name in ("corner", "sample", "status") else f"{row[name]:.6g}"
-                             for name in STATUS_FIELDS})
+    write_record(rows, run, path, STATUS_FIELDS)
 
 
 def read_points(path):
-    path = Path(path)
-    if not path.is_file():
-        raise KneeError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith("# "):
-        raise KneeError(f"{path}: first line must name the run")
-    rows = []
-    for row in csv.DictReader(lines[1:]):
-        if row.get("status") not in ("ok", "failed"):
-            raise KneeError(f"{path}: row {row} has no status")
-        try:
-            rows.append({"corner": row["corner"], "sample": row["sample"], "status": row["status"],
-                         **{name: float(row[name]) for name in FIELDS[2:]}})
-        except (KeyError, TypeError, ValueError) as error:
-            raise KneeError(f"{path}: {error}") from None
-    if not rows:
-        raise KneeError(f"{path}: no conversions")
-    return lines[0][2:], rows
+    return read_record(path, STATUS_FIELDS)
 
 
 def errors_under(readout, rows):

@@ -28,6 +28,7 @@ OWN_POINTS_MARGIN_MV = 5.0
 # Corners whose nominal runs set a fitted map
 FIT_CORNERS = ("tt_027C_1v80", "ss_n40C_1v71", "ff_125C_1v89", "fs_125C_1v89", "ff_n40C_1v71")
 FIELDS = ["corner", "sample", "c1", "c2", "vt_line_v", "two_point_vt_error_mv"]
+TEXT_FIELDS = ("corner", "sample", "status")
 FIGURE = re.compile(r"^(c1|c2|vt_line_v|two_point_vt_error_mv) = (\S+)$", re.MULTILINE)
 
 
@@ -164,8 +165,9 @@ def judge_at_points(readout, corner_rows, point_rows):
     return corners, points, points <= corners + OWN_POINTS_MARGIN_MV
 
 
-def collect(run_folder):
-    """Rows of every conversion below a signoff run folder, from its command logs."""
+def collect(run_folder, keep_failed=False):
+    """Rows of every conversion below a signoff run folder, from its command logs. A conversion
+    that printed no figures fails the collection, or is kept as failed."""
     rows = []
     for log in sorted(Path(run_folder).rglob("command.log")):
         parts = log.relative_to(run_folder).parts
@@ -173,27 +175,27 @@ def collect(run_folder):
             continue
         found = dict(FIGURE.findall(log.read_text()))
         missing = [name for name in FIELDS[2:] if name not in found]
-        if missing:
+        if missing and not keep_failed:
             raise KneeError(f"{log}: no {', '.join(missing)}")
         corner, _, sample = parts[parts.index("conversion") + 1].partition("_sample_")
         rows.append({"corner": corner, "sample": sample or "nominal",
-                     **{name: float(found[name]) for name in FIELDS[2:]}})
+                     **{name: float("nan") if missing else float(found[name]) for name in FIELDS[2:]},
+                     "status": "failed" if missing else "ok"})
     if not rows:
         raise KneeError(f"{run_folder}: no conversion logs")
     return rows
 
 
-def write_record(rows, run, path=RECORD_FILE):
+def write_record(rows, run, path=RECORD_FILE, fields=FIELDS):
     with open(path, "w", newline="") as handle:
         handle.write(f"# {run}\n")
-        writer = csv.DictWriter(handle, FIELDS)
+        writer = csv.DictWriter(handle, fields, extrasaction="ignore")
         writer.writeheader()
         for row in rows:
-            writer.writerow({name: row[name] if name in ("corner", "sample") else f"{row[name]:.6g}"
-                             for name in FIELDS})
+            writer.writerow({name: row[name] if name in TEXT_FIELDS else f"{row[name]:.6g}" for name in fields})
 
 
-def read_record(path=RECORD_FILE):
+def read_record(path=RECORD_FILE, fields=FIELDS):
     """The run's description and its recorded conversions."""
     path = Path(path)
     if not path.is_file():
@@ -203,9 +205,10 @@ def read_record(path=RECORD_FILE):
         raise KneeError(f"{path}: first line must name the run")
     rows = []
     for row in csv.DictReader(lines[1:]):
+        if "status" in fields and row.get("status") not in ("ok", "failed"):
+            raise KneeError(f"{path}: row {row} has no status")
         try:
-            rows.append({"corner": row["corner"], "sample": row["sample"],
-                         **{name: float(row[name]) for name in FIELDS[2:]}})
+            rows.append({name: row[name] if name in TEXT_FIELDS else float(row[name]) for name in fields})
         except (KeyError, TypeError, ValueError) as error:
             raise KneeError(f"{path}: {error}") from None
     if not rows:

@@ -5,8 +5,9 @@ A 256-level res_high_po string DAC drives the common gate of a four-device activ
 whose top tap follows η·(Vg − VT). A comparator compares that tap with two levels of the same
 string, level 24 (112.5 mV) and level 72 (337.5 mV), and SAR logic finds the codes c1 and c2 at
 which the tap crosses each of them. Because the levels are in a ratio of exactly three, the
-two-point code 3·c1 − c2 + 1 reads VT in steps of vref/512 (2.34375 mV) with η cancelled, and the
-logic adds a fixed knee correction of K = 28 codes to it (see Knee correction).
+two-point code 3·c1 − c2 + 1 reads VT in steps of vref/512 (2.34375 mV) with η cancelled. The
+logic reports VT through a fixed readout map of c1 and c2 instead, the same for every part,
+fitted on the extracted core at the five lock corners (see Readout map).
 
 ```
                  vref (1.2 V)
@@ -28,14 +29,14 @@ Every analog block is drawn (layout/), and every whole-circuit figure below simu
 extracted netlists of the attenuator, the comparator, the DAC and the mux (capacitance only), with
 the kit cells as schematics and the top level's wire loads between the blocks and well junctions.
 The Source column says which netlist or model made each figure. The figures come from one
-clean-clone run of `.ci/run` on this machine at commit eef7279 (the sign-off of
-signoff/toltap.toml inside it), with the knee correction at K = 28 codes, and the bench that made
-each is named in the last column. fs is fs_125C_1v89 (low
-passives) and ff cold is ff_n40C_1v71 (high passives), the two corners of the operating box where
-the VT error drifts furthest. The model rows compare the real-number model, fitted at each corner
-in the model bench, with a transistor conversion in the same bench. The logic rows come from the
-Icarus logic bench around the model and from the kit's OpenROAD flow.
-doc/datasheet.md gives the same table with the plots, the pins and the timing.
+clean-clone run of `.ci/run` on this machine at commit CICOMMIT (the sign-off of
+signoff/toltap.toml inside it), with the readout map in use, and the bench that made each is
+named in the last column. fs is fs_125C_1v89 (low passives) and ff cold is ff_n40C_1v71 (high
+passives), the two corners of the operating box where the VT error drifts furthest. The model
+rows compare the real-number model, fitted at each corner in the model bench, with a transistor
+conversion in the same bench. The logic rows come from the Icarus logic bench around the model
+and from the kit's OpenROAD flow. doc/datasheet.md gives the same table with the plots, the pins
+and the timing, and the VT error at points between the corners.
 
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | fs | ff cold | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -44,9 +45,9 @@ doc/datasheet.md gives the same table with the plots, the pins and the timing.
 | Upper-crossing headroom | ≥ 5 codes | 67.4 | 47.8 | 94.7 | 82.4 | 55.8 | extracted | linearity |
 | Settling, gate and tap at the strobe | ≤ 1 mV | 0.124 mV | 0.352 mV | 0.255 mV | 0.100 mV | 0.200 mV | extracted | settling |
 | Calibration cycles | ≤ 64 | 51.3 | 51.3 | 51.3 | 51.3 | 51.3 | extracted | conversion |
-| VT error, with K = 28 | ±20 mV | −16.8 mV | −17.3 mV | +6.9 mV | +26.4 mV | −34.4 mV | extracted | conversion |
-| VT error, 8 mismatch samples, with K = 28 | ±20 mV | −21.4 to −11.9 mV | −16.2 to −9.0 mV | −1.3 to +9.7 mV | +26.4 to +32.7 mV | −34.1 to −26.6 mV | extracted | conversion |
-| Two-point VT error, without K | | −82.4 mV | −82.9 mV | −58.7 mV | −39.2 mV | −100.0 mV | extracted | conversion |
+| VT error, readout map | ±20 mV | −3.6 mV | +0.8 mV | −14.0 mV | +13.9 mV | −12.2 mV | extracted | conversion |
+| VT error, 8 mismatch samples, readout map | ±20 mV | −10.3 to −0.3 mV | −5.9 to +5.7 mV | −17.7 to −5.0 mV | +5.1 to +18.6 mV | −18.8 to −9.8 mV | extracted | conversion |
+| Two-point VT error, 3·c1 − c2 + 1 | | −78.6 mV | −81.3 mV | −60.9 mV | −37.7 mV | −96.6 mV | extracted | conversion |
 | Power, with 36.4 uW of routed logic | ≤ 200 uW | 104.8 uW | | | | | extracted, routed logic | conversion |
 | Comparator delay, ±0.5 mV | ≤ 20 ns | 2.82 ns | 4.19 ns | 2.04 ns | 2.18 ns | 3.29 ns | extracted | comparator |
 | Comparator offset, 8 samples, 0.1125 V | ±4 mV | −3.99 to +1.66 mV | −3.99 to +1.65 mV | −4.13 to +1.60 mV | −4.13 to +1.60 mV | −4.09 to +1.65 mV | extracted | comparator |
@@ -81,32 +82,48 @@ ss_n40C_1v71).
 Rows that are not met are listed in `signoff/pending` with their reasons. The nonlinearity row is
 out of reach in this architecture, because the lower end of the fit window lies on the subthreshold
 floor of the attenuator chain, which no sizing moves (doc/attempts/ holds the three attempts). The
-VT error holds ±20 mV at tt, ss and ff, but not at the two box corners, where K = 28, set from
-all five corners and their samples, leaves +26.4 mV and −34.4 mV, nor at two of the eight samples
-at tt (−21.4 mV). The error rises with
-temperature at every process, because c1 is a charging event in weak inversion while the line's
-intercept extrapolates strong inversion, and a readout map of c1 and c2 that holds the box is the
-next step. The comparator's offset misses ±4 mV at one mismatch sample by up to 0.18 mV. A wider
-input pair meets it but slows the lower crossing enough to push the VT error out of ±20 mV.
+VT error holds ±20 mV at the five corners and their samples under the readout map, with 1.2 mV of
+margin, and at the eight points of the box between the corners that doc/own_points.csv records
+(within 18.4 mV). The comparator's offset misses ±4 mV at one mismatch sample by up to 0.18 mV. A
+wider input pair meets it but slows the lower crossing, which the map was not fitted for.
 
-## Knee correction
+## Readout map
 
 In DC, tap3 never falls to level 24 at any corner, so c1 is the code at which tap3 charges to
 112.5 mV within the 200 ns after its release. The two-point code 3·c1 − c2 + 1 therefore reads
-33 to 100 mV below the line's intercept over the five corners, by an amount that changes little
-between dies but drifts with temperature. The logic adds one fixed correction K, the same for
-every corner and die, and reports
-VT = 3·c1 − c2 + 1 + K, clamped at 0 and at 1023. K is the parameter KNEE_CODES of toltap_sar, and
-its value sits in rtl/toltap_knee.svh.
+32 to 99 mV below the line's intercept over the five corners, by an amount that changes little
+between dies but rises by 36 to 46 mV from −40 C to 125 C at every process, because c1 is a
+weak-inversion charging event while the line's intercept extrapolates strong inversion. One knee
+correction added to the two-point code leaves ±33.7 mV over the box.
 
-K is set from the extracted core. `make knee RUN="..."` collects the two-point errors of the
-last `signoff run signoff/toltap.toml` into doc/knee_record.csv, with the run's description, and
-tools/knee_correction.py writes the K that moves the midpoint of the smallest and largest error to
-zero. The recorded run, with every analog block extracted, gave −100.0 to −33.0 mV over 45
-conversions at the five corners, so K = 28 codes (65.6 mV). The run before it, with the DAC and
-the mux as schematics, gave −88.6 to −56.3 mV over the three sign-off corners and K = 31.
-K holds only at the 10 MHz clock, because c1 depends on the 200 ns of charging. Set K = 0 to get
-the two-point arithmetic of the specification, which stays readable as c1 and c2.
+The logic therefore reports VT = a·c1 + b·c2 + k0, rounded half up and clamped at 0 and 1023,
+with a, b and k0 in 1/256 of a code in rtl/toltap_knee.svh (parameters MAP_C1, MAP_C2 and
+MAP_OFFSET of toltap_sar). The map in use is a = 0.316, b = 2.000 and k0 = −235.95 codes. Since
+c1 and c2 step the gate by two VT codes each, its gain on VT is (a + b)/2 = 1.16, and it no longer
+cancels η, which moves by under 0.003 between mismatch samples (about 2 mV of result). The plain
+codes c1 and c2 stay readable, and the two-point code of the specification is 3·c1 − c2 + 1.
+
+`make readout-map RUN="..."` records the conversions of the last `signoff run
+signoff/toltap.toml` in doc/knee_record.csv and fits the map on the nominal runs of the five lock
+corners, with the weight on c2 held within ±2. The fit is judged at eight points of the box
+between the corners that it never uses, recorded by `make own-points` in doc/own_points.csv (tt
+at −40 C and 125 C, tt at 125 C and 1.89 V, ss at 125 C and 1.71 V, sf at −40 C and 27 C, fs at
+27 C and at −40 C and 1.89 V), and a map is kept only if its worst there lies within 5 mV of its
+worst at the corners. `make knee` sets the knee correction alone instead. `make seeds` converts
+16 more mismatch seeds at the map's worst two corners into doc/seeds.csv. The map holds only at
+the 10 MHz clock, because c1 depends on the 200 ns of charging.
+
+| Readout | Corners and samples | Own points | Record |
+|---|---|---|---|
+| 3·c1 − c2 + 1 + K, K = 28 | −33.7 to +33.7 mV | −25.5 to +29.9 mV | doc/attempts/vt_error_1.md |
+| the same with a charge dummy on tap3, K = K2 | K2RANGE | K2POINTS | doc/attempts/vt_error_2.md |
+| 0.316·c1 + 2.000·c2 − 235.95, in use | −18.8 to +18.6 mV | −18.4 to +10.7 mV | doc/attempts/vt_error_3.md |
+
+SEEDSTEXT
+
+The VT code's noise is an estimate from .noise (doc/noise.md), because ngspice's devices make no
+noise in a transient and every decision of a simulated conversion is deterministic. Under the map
+in use it is NOISERANGE rms over the five corners.
 
 ## Real-number model and logic
 
@@ -222,10 +239,10 @@ a 2-core machine the 281 CPU minutes would need about 140 minutes, past CI's 120
 |---|---|
 | spice/ | one subcircuit a block, and toltap.spice, the top level with wire loads |
 | layout/ | the Magic scripts that draw the four analog blocks into build/layout/, and their shared painting procs |
-| rtl/ | the sequencer, its knee correction and the real-number model |
+| rtl/ | the sequencer, its readout map and the real-number model |
 | benches/ | the ngspice decks, the logic bench and reset test, and the model's calibration testbench |
 | flow/ | the OpenROAD flow's configuration and constraints for the sequencer, and the script that runs it |
 | tools/ | sizing, gm/ID tables, netlist and deck writers, and the benches' post scripts |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
+| signoff/ | the sign-off configuration, the copy of the locked limits, the pending list, and box/ with the own points' configuration |
 | tests/ | unit tests, the sequencer testbench, cases and planted faults |
-| doc/ | the datasheet with its plots, design review, design notes, crossing runs, the model's long records and the knee record |
+| doc/ | the datasheet with its plots, design review, design notes, crossing runs, the model's long records, the noise estimate, the readout map's record, the own points and the further seeds, and the attempts' records |

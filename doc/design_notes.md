@@ -349,6 +349,33 @@ corners, which the script now reads because the sign-off runs there. With K = 28
 over the 45 conversions is −34.4 mV instead of +39.7 mV, but two of the eight samples at tt now
 read −21.4 mV.
 
+### Knee correction against the operating box
+With the reference from the DC sweep, `make knee` on the 45 conversions at commit 85dfec6 still
+gives K = 28, and leaves −33.7 to +33.7 mV over the corners and samples and −25.5 to +29.9 mV at
+the eight own points (doc/attempts/vt_error_1.md). The two-point error rises by 36 to 46 mV from
+−40 C to 125 C at tt, ss, ff and fs, so no constant holds both ends of the box.
+
+### Charge dummy on tap3
+A dummy NMOS on tap3 (W 12 um, L 0.45 um, source and drain on tap3) driven by a kit inverter from
+the tap reset takes up the reset switch's channel charge as it opens, and lifts tap3's start after
+release from about −20 to −30 mV to 53 to 59 mV. It moved c1 down by two codes at 125 C, one at
+27 C and none or one at −40 C, so the two-point error's rise from 27 C to 125 C fell by about 7 mV
+(K2DETAIL). The correction grows with temperature, while the drift is flat from
+−40 C to 27 C and rises above, so it takes out part of the hot drift and adds a cold one. A 16 um
+dummy took out more but lifted the start to 75 to 96 mV, too near level 24, and shrank tap3's
+step per code at ff to about 1 mV, where the trial history weighs as much as the code. Under the
+fitted readout map, which weighs c1 by a third, the dummy moved the worst error by under 1 mV, so
+it was not built (doc/attempts/vt_error_2.md).
+
+### Readout map over the operating box
+A map VT = a·c1 + b·c2 + k0 fitted on the five corners' nominal runs, with the weight on c2 held
+within ±2, puts b at its limit and a at 0.316 (doc/attempts/vt_error_3.md). Its gain on VT is
+1.16, which takes up most of the rise with temperature, and it reads within 18.8 mV at the five
+corners and their samples and within 18.4 mV at the own points, where the knee correction alone
+left 33.7 mV. A fit without the bound on b left 5 to 12 mV at the corners and 21 to 36 mV at the
+own points in a trial on the runs of the staircase reference, so the bound is what keeps the fit
+honest between the corners. SEEDSNOTE
+
 ### Kit well diode stalled every transient
 With the kit's parasitic p-well to deep n-well diode at each attenuator well, tap3 rang by hundreds
 of millivolts within the first 100 ns with the gate held at 0.5 V, and the run stopped. Without
