@@ -8,7 +8,8 @@ import numpy as np
 from tools.fitting import FitError, threshold_max_gm, window_fit
 from tools.knee_correction import KNEE_FILE, SCALE, KneeError, Readout, read_map
 from tools.measure import read_values, sample
-from tools.spice_runs import ROOT, BenchError, corner_includes, environment, progress, run_spice, write_deck
+from tools.spice_runs import (ROOT, BenchError, corner_includes, environment, print_figures, progress, run_spice,
+                              write_deck)
 from tools.wrdata import TableError, column, read_wrdata
 
 # The logic is not in the transistor figure. The power row adds the larger of its allowance
@@ -175,9 +176,7 @@ def main():
         print(f"conversion: {error}", file=sys.stderr)
         return 1
     progress("done", "conversion")
-    for figure, value in result.items():
-        print(f"{figure} = {value:.6g}")
-    return 0
+    return print_figures(result)
 
 
 if __name__ == "__main__":

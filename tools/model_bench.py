@@ -15,8 +15,8 @@ from tools.fitting import FitError, threshold_max_gm
 from tools.knee_correction import KNEE_FILE, read_map
 from tools.measure import sample
 from tools.spice_runs import (EDGE_S, GATE_SLOT, PREAMBLE, RELEASE_S, ROOT, SAMPLE_BEFORE_STROBE_S, SLOT_S,
-                              STROBE_S, BenchError, corner_includes, environment, operating_point, progress,
-                              run_spice, write_deck, write_sequence)
+                              STROBE_S, BenchError, corner_includes, environment, operating_point, print_figures,
+                              progress, run_spice, write_deck, write_sequence)
 from tools.wrdata import TableError, column, read_wrdata
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
@@ -306,9 +306,7 @@ def main(arguments=None):
     except (BenchError, TableError, FitError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(result)
 
 
 if __name__ == "__main__":

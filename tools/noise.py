@@ -622,9 +622,7 @@ def main(arguments=None):
     except (BenchError, TableError, FitError, KneeError, ValueError, KeyError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice_runs.print_figures(result)
 
 
 if __name__ == "__main__":

@@ -40,6 +40,13 @@ def progress(text, bench="model"):
     print(f"{bench}: {text}", file=sys.stderr, flush=True)
 
 
+def print_figures(result):
+    """Print a bench's figures as signoff reads them, and return the exit code of success."""
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def environment():
     """The run folder, the corner's include files and its settings, from signoff's environment."""
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF",
