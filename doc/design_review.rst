@@ -300,7 +300,7 @@ budget) were then worked through by hand.
        mV of its worst at the corners and samples. The map in use reads within 18.8 mV at the
        corners and samples and within 18.4 mV at the own points. A design change of the lower
        crossing came first (a charge dummy on tap3), and cut the two-point error's drift from
-       27 C to 125 C by about 7 mV, but moved the map's worst by under 1 mV, so it was not
-       built. The 16 further seeds at the worst two corners are recorded apart.
+       27 C to 125 C by about 7 mV, but under a fitted map it left the worst over the corners
+       and samples at 18.8 mV, so it was not built. The 16 further seeds at the worst two corners are recorded apart.
      - make own-points and make seeds (doc/own_points.csv, doc/seeds.csv), records
        doc/attempts/vt_error_1.md to _3.md

@@ -116,7 +116,7 @@ the 10 MHz clock, because c1 depends on the 200 ns of charging.
 | Readout | Corners and samples | Own points | Record |
 |---|---|---|---|
 | 3·c1 − c2 + 1 + K, K = 28 | −33.7 to +33.7 mV | −25.5 to +29.9 mV | doc/attempts/vt_error_1.md |
-| the same with a charge dummy on tap3, K = K2 | K2RANGE | K2POINTS | doc/attempts/vt_error_2.md |
+| the same with a charge dummy on tap3, K = 31 | −26.9 to +25.8 mV | −18.9 to +22.9 mV | doc/attempts/vt_error_2.md |
 | 0.316·c1 + 2.000·c2 − 235.95, in use | −18.8 to +18.6 mV | −18.4 to +10.7 mV | doc/attempts/vt_error_3.md |
 
 SEEDSTEXT

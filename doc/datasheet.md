@@ -167,7 +167,7 @@ the fit's worst error before the logic's rounding (19.6 mV) the rounding that c1
 on another part ((|a| + |b|)/2 codes and half a code, 3.9 mV) and three sigma of the VT code's
 noise, which gives 24.8 mV, so a part whose crossings round the other way can read past ±20 mV.
 The plain two-point code with one knee correction, and the same with a charge dummy on tap3, were
-tried first (doc/attempts/vt_error_1.md and _2.md) and left ±33.7 mV and K2WORST.
+tried first (doc/attempts/vt_error_1.md and _2.md) and left ±33.7 mV and ±26.9 mV.
 
 The VT code's noise is an estimate from .noise on the extracted blocks (doc/noise.md), because
 ngspice's devices make no noise in a transient, so every decision of a simulated conversion is

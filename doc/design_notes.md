@@ -360,12 +360,13 @@ A dummy NMOS on tap3 (W 12 um, L 0.45 um, source and drain on tap3) driven by a 
 the tap reset takes up the reset switch's channel charge as it opens, and lifts tap3's start after
 release from about −20 to −30 mV to 53 to 59 mV. It moved c1 down by two codes at 125 C, one at
 27 C and none or one at −40 C, so the two-point error's rise from 27 C to 125 C fell by about 7 mV
-(K2DETAIL). The correction grows with temperature, while the drift is flat from
+(−26.9 to +25.8 mV with K = 31, against ±33.7 mV). The correction grows with temperature, while the drift is flat from
 −40 C to 27 C and rises above, so it takes out part of the hot drift and adds a cold one. A 16 um
 dummy took out more but lifted the start to 75 to 96 mV, too near level 24, and shrank tap3's
-step per code at ff to about 1 mV, where the trial history weighs as much as the code. Under the
-fitted readout map, which weighs c1 by a third, the dummy moved the worst error by under 1 mV, so
-it was not built (doc/attempts/vt_error_2.md).
+step per code at ff to about 1 mV, where the trial history weighs as much as the code. Under a
+fitted readout map, which weighs c1 by a third, the dummy left the worst error over the corners
+and samples at 18.8 mV and moved the own points' worst from 18.4 to 16.5 mV, so it was not built
+(doc/attempts/vt_error_2.md).
 
 ### Readout map over the operating box
 A map VT = a·c1 + b·c2 + k0 fitted on the five corners' nominal runs, with the weight on c2 held

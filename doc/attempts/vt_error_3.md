@@ -8,8 +8,9 @@ fits them on the nominal runs of the five lock corners alone, by the least worst
 five, with the weight on c2 held within ±2. It keeps a map only if its worst error at the own
 points, which no fit uses, lies within 5 mV of its worst at the corners and their samples. The
 circuit is the one of attempt 1. The charge dummy of attempt 2 moved only c1, which this map
-weighs by about a third, and left the map's worst error within 1 mV of this one (attempt 2's
-record), so it was not built.
+weighs by about a third. Under its own fitted map it left the worst error over the corners and
+samples at 18.8 mV and moved the own points' worst from 18.4 to 16.5 mV (attempt 2's record), so
+it was not built.
 
 The fit gives a = 81/256 (0.316), b = 512/256 (2.000) and k0 = −60404/256 (−235.95 codes). The
 weight on c2 sits at its limit. Since c1 and c2 step the gate by two VT codes each, the map's gain
