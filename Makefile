@@ -62,8 +62,13 @@ signoff: rtl layout
 knee:
 	$(PYTHON) -m tools.knee_correction --collect build/signoff/toltap/spec --run "$(RUN)" --kind knee
 
+# The map must hold the own points' record, and its feasibility bound takes the VT code's worst
+# rms noise from doc/noise.md, in codes.
+VT_NOISE_CODES ?= 0.18
+
 readout-map:
-	$(PYTHON) -m tools.knee_correction --collect build/signoff/toltap/spec --run "$(RUN)" --kind map
+	$(PYTHON) -m tools.knee_correction --collect build/signoff/toltap/spec --run "$(RUN)" --kind map \
+		--points doc/own_points.csv --noise $(VT_NOISE_CODES)
 
 # Convert at points of the box between the lock corners, and with 16 more seeds at the two box
 # corners, and record the VT error under the committed map. Both run outside CI.

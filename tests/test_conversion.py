@@ -77,7 +77,7 @@ def test_known_conversion(tmp_path):
     assert result["vt_line_v"] == pytest.approx(VT_LINE, abs=1e-5)
     assert result["eta_line"] == pytest.approx(ETA, abs=1e-6)
     assert result["cycles"] == pytest.approx(51.33, abs=0.01)
-    assert result["power_uw"] == pytest.approx(90 + 15 + 36.4, abs=1e-6)
+    assert result["power_uw"] == pytest.approx(90 + 15 + 36.8, abs=1e-6)
     assert result["analog_power_uw"] == pytest.approx(105, abs=1e-6)
     assert (result["vt_code"], result["c1"], result["c2"]) == (236, 150, 215)
     assert result["vt_device_v"] == pytest.approx(0.5, abs=0.02)

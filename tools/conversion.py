@@ -16,7 +16,7 @@ from tools.wrdata import TableError, column, read_wrdata
 # and the routed logic's power from flow/run.py (typical corner, activity 0.1), as that run
 # printed it on this machine, because benches share no results.
 LOGIC_ALLOWANCE_UW = 30.0
-LOGIC_FLOW_UW = 36.4
+LOGIC_FLOW_UW = 36.8
 LOGIC_UW = max(LOGIC_ALLOWANCE_UW, LOGIC_FLOW_UW)
 RESET_LOW_V = 0.1
 SAMPLE_BEFORE_STROBE_S = 0.5e-9

@@ -48,7 +48,7 @@ and the timing, and the VT error at points between the corners.
 | VT error, readout map | ±20 mV | −3.6 mV | +0.8 mV | −14.0 mV | +13.9 mV | −12.2 mV | extracted | conversion |
 | VT error, 8 mismatch samples, readout map | ±20 mV | −10.3 to −0.3 mV | −5.9 to +5.7 mV | −17.7 to −5.0 mV | +5.1 to +18.6 mV | −18.8 to −9.8 mV | extracted | conversion |
 | Two-point VT error, 3·c1 − c2 + 1 | | −78.6 mV | −81.3 mV | −60.9 mV | −37.7 mV | −96.6 mV | extracted | conversion |
-| Power, with 36.4 uW of routed logic | ≤ 200 uW | 104.8 uW | | | | | extracted, routed logic | conversion |
+| Power, with 36.8 uW of routed logic | ≤ 200 uW | 105.2 uW | | | | | extracted, routed logic | conversion |
 | Comparator delay, ±0.5 mV | ≤ 20 ns | 2.82 ns | 4.19 ns | 2.04 ns | 2.18 ns | 3.29 ns | extracted | comparator |
 | Comparator offset, 8 samples, 0.1125 V | ±4 mV | −3.99 to +1.66 mV | −3.99 to +1.65 mV | −4.13 to +1.60 mV | −4.13 to +1.60 mV | −4.09 to +1.65 mV | extracted | comparator |
 | Comparator offset, 8 samples, 0.3375 V | ±4 mV | −4.04 to +1.66 mV | −4.04 to +1.65 mV | −4.18 to +1.60 mV | −4.18 to +1.60 mV | −4.12 to +1.65 mV | extracted | comparator |
@@ -60,7 +60,7 @@ and the timing, and the VT error at points between the corners.
 | Model η | 0.70 to 0.75 | 0.732 | 0.749 | 0.706 | | | model | model_fit |
 | Logic bench failures, 55 calibrations | 0 | 0 | | | | | RTL and model | logic |
 | Outputs unknown after reset | 0 | 0 | | | | | RTL | logic |
-| Setup and hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 7.96 ns, 0.220 ns | | | | | routed logic | flow |
+| Setup and hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 8.07 ns, 0.221 ns | | | | | routed logic | flow |
 | Violations after detailed routing | 0 | 0 | | | | | routed logic | flow |
 
 η runs at the three sign-off corners only, because it drifts from about 0.69 to 0.76 over the
@@ -119,11 +119,15 @@ the 10 MHz clock, because c1 depends on the 200 ns of charging.
 | the same with a charge dummy on tap3, K = 31 | −26.9 to +25.8 mV | −18.9 to +22.9 mV | doc/attempts/vt_error_2.md |
 | 0.316·c1 + 2.000·c2 − 235.95, in use | −18.8 to +18.6 mV | −18.4 to +10.7 mV | doc/attempts/vt_error_3.md |
 
-SEEDSTEXT
+The 16 further seeds of `make seeds` (doc/seeds.csv) read +9.6 to +18.9 mV at fs_125C_1v89 and
+−17.9 to −7.1 mV at ff_n40C_1v71, so the worst reading over the corners, 48 samples and the own
+points is 18.9 mV. The fit's worst before the logic's rounding (19.6 mV) grown by the rounding
+that c1 and c2 can bring on another part (3.9 mV) and three sigma of the noise is 24.8 mV, so a
+part whose crossings round the other way can read past ±20 mV.
 
 The VT code's noise is an estimate from .noise (doc/noise.md), because ngspice's devices make no
 noise in a transient and every decision of a simulated conversion is deterministic. Under the map
-in use it is NOISERANGE rms over the five corners.
+in use it is 0.10 to 0.17 codes (0.24 to 0.41 mV) rms over the five corners, on commit 7faa27f.
 
 ## Real-number model and logic
 
@@ -200,38 +204,29 @@ every failure is on the pending list.
 ## CPU time
 
 One thread a run. The second column gives the time of `time signoff sim signoff/toltap.toml
-BENCH --corner tt_027C_1v80 --samples 0` on an otherwise idle machine, which includes the
-extraction of the four drawn blocks. The third gives the wall time of each run inside the
-clean-clone CI run at commit eef7279, where eight runs share the 8 cores. The comparator, flow,
-logic, linearity and well_leakage figures of the second column were measured before the DAC and
-the mux were drawn, and the model bench was not timed alone.
+BENCH --corner tt_027C_1v80 --samples 0`, which includes the extraction of the four drawn blocks.
+The third gives the wall time of each run inside the clean-clone CI run at commit CICOMMIT, where
+eight runs share the 8 cores. The comparator, flow, logic, linearity and well_leakage figures of
+the second column were measured before the DAC and the mux were drawn, the model bench was not
+timed alone, and the conversion was timed on a machine shared with a CI run.
 
 | Bench | Alone | One run inside CI | Runs in `signoff run signoff/toltap.toml` |
 |---|---|---|---|
-| conversion (one whole calibration with its reference line) | 121 s, of which ngspice 116 s | 150 to 176 s | 45 (5 corners, and 8 mismatch samples at each) |
-| model (block runs, fits, the comparator scan, a model calibration and a transistor conversion) | | 1303 to 1505 s, of which the scan 1034 to 1084 CPU s | 5 |
-| model_fit (the model's static fits) | 147 s | 61 to 182 s | 3, and 3 more for the model fault |
-| settling | 86 s | 89 to 99 s | 5 |
+| conversion (its DC reference sweep, 1 to 4 s, and one whole calibration) | 162 s wall, 136 s CPU | CONVCI | 45 (5 corners, and 8 mismatch samples at each) |
+| model (block runs, fits, the comparator scan, a model calibration and a transistor conversion) | | MODELCI | 5 |
+| model_fit (the model's static fits) | 147 s | FITCI | 3, and 3 more for the model fault |
+| settling | 86 s | SETTLECI | 5 |
 | linearity | 6 s | 4 to 5 s | 5 |
 | dac_path | 54 s | 65 s | 1 |
 | comparator | 10 s | 7 to 11 s | 5, and 40 mismatch samples |
 | well_leakage | 4 s | 5 s | 2 |
-| flow (synthesis, placement, routing and the corner reports, on 2 cores) | 131 s | 103 s | 1 |
+| flow (synthesis, placement, routing and the corner reports, on 2 cores) | 131 s | FLOWCI | 1 |
 | logic (logic bench and reset test) | 24 s | 30 s | 1, and 1 more for the logic fault |
 
-The clean-clone run of `.ci/run` (fresh clone, empty HOME, CI=true) took 51.2 minutes of wall
-time and 281 CPU minutes on 8 cores at commit eef7279. The sign-off of signoff/toltap.toml took
-48 minutes of it (40 for its benches, 7 for the planted faults), the four drawn blocks'
-configurations about 3 minutes together and the unit tests 1.5 minutes. A second clean-clone run, at
-758d3a3, took 48.0 minutes (268 CPU minutes) with the same figures. That is over the 35
-minutes that the plan allows. Every bench that simulates the DAC now does so from its extracted
-netlist, which adds about a quarter to each run's time, and the model bench's comparator scan grew
-the most (from about 680 to about 1060 CPU s a corner). signoff starts the model runs after the
-conversions, so the five long model runs set the end of the sign-off. A conversion must take at
-most 2 CPU minutes. In two runs that shared the machine it took 147 s with the extracted DAC and
-the step window after every falling clock edge, and 119 s with the window after each strobe
-alone, which the bench now uses (see doc/design_notes.md). On
-a 2-core machine the 281 CPU minutes would need about 140 minutes, past CI's 120-minute limit.
+CITEXT
+
+`make noise` (five corners, one run each), `make own-points` (eight conversions), `make seeds`
+(34 conversions) and `make model-crossing` (eleven model runs) run outside CI.
 
 ## Layout of the project
 

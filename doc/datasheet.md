@@ -4,7 +4,8 @@ Toltap is an on-die monitor of the SKY130 nfet_01v8 threshold voltage, for a pro
 voltage scaling. After each calibration it reports the threshold VT of a long unit device of the
 same process as a 10-bit code in steps of 2.34375 mV. It needs no trim. The reading lies within
 ±20 mV of the threshold at the five lock corners of the operating box, with their mismatch
-samples, and at eight points between them, with 1.2 mV of margin at the worst (see Accuracy).
+samples and 16 further seeds at the two box corners, and at eight points between them, with
+1.1 mV of margin at the worst (see Accuracy).
 
 A 256-level resistor string from the 1.2 V reference drives the common gate of a four-device
 active attenuator. The top device (M4) is saturated and the three below it are in triode, each in
@@ -111,7 +112,7 @@ and from the kit's OpenROAD flow in the same run.
 | VT error, readout map | ±20 mV | −3.6 mV | +0.8 mV | −14.0 mV | +13.9 mV | −12.2 mV | extracted | conversion |
 | VT error, 8 mismatch samples, readout map | ±20 mV | −10.3 to −0.3 mV | −5.9 to +5.7 mV | −17.7 to −5.0 mV | +5.1 to +18.6 mV | −18.8 to −9.8 mV | extracted | conversion |
 | Two-point VT error, 3·c1 − c2 + 1 | | −78.6 mV | −81.3 mV | −60.9 mV | −37.7 mV | −96.6 mV | extracted | conversion |
-| Power, with 36.4 uW of routed logic | ≤ 200 uW | 104.8 uW | | | | | extracted, routed logic | conversion |
+| Power, with 36.8 uW of routed logic | ≤ 200 uW | 105.2 uW | | | | | extracted, routed logic | conversion |
 | Comparator delay, ±0.5 mV | ≤ 20 ns | 2.82 ns | 4.19 ns | 2.04 ns | 2.18 ns | 3.29 ns | extracted | comparator |
 | Comparator offset, 8 samples, 0.1125 V | ±4 mV | −3.99 to +1.66 mV | −3.99 to +1.65 mV | −4.13 to +1.60 mV | −4.13 to +1.60 mV | −4.09 to +1.65 mV | extracted | comparator |
 | Comparator offset, 8 samples, 0.3375 V | ±4 mV | −4.04 to +1.66 mV | −4.04 to +1.65 mV | −4.18 to +1.60 mV | −4.18 to +1.60 mV | −4.12 to +1.65 mV | extracted | comparator |
@@ -123,7 +124,7 @@ and from the kit's OpenROAD flow in the same run.
 | Model η | 0.70 to 0.75 | 0.732 | 0.749 | 0.706 | | | model | model_fit |
 | Logic bench failures, 55 calibrations | 0 | 0 | | | | | RTL and model | logic |
 | Outputs unknown after reset | 0 | 0 | | | | | RTL | logic |
-| Setup and hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 7.96 ns, 0.220 ns | | | | | routed logic | flow |
+| Setup and hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 8.07 ns, 0.221 ns | | | | | routed logic | flow |
 | Violations after detailed routing | 0 | 0 | | | | | routed logic | flow |
 
 ### Accuracy
@@ -137,8 +138,8 @@ readout map it reads:
 | tt_027C_1v80 | 111 | 189 | −3.6 mV | −10.3 to −0.3 mV | |
 | ss_n40C_1v71 | 131 | 208 | +0.8 mV | −5.9 to +5.7 mV | |
 | ff_125C_1v89 | 83 | 160 | −14.0 mV | −17.7 to −5.0 mV | |
-| fs_125C_1v89 | 97 | 173 | +13.9 mV | +5.1 to +18.6 mV | SEEDSFS |
-| ff_n40C_1v71 | 122 | 200 | −12.2 mV | −18.8 to −9.8 mV | SEEDSFFC |
+| fs_125C_1v89 | 97 | 173 | +13.9 mV | +5.1 to +18.6 mV | +9.6 to +18.9 mV |
+| ff_n40C_1v71 | 122 | 200 | −12.2 mV | −18.8 to −9.8 mV | −17.9 to −7.1 mV |
 
 At eight points between the lock corners that no fit uses (doc/own_points.csv, `make
 own-points`, one conversion each without mismatch):
@@ -158,11 +159,11 @@ The accuracy is the worst over the corners, their samples, the further seeds and
 
 | Temperature | Worst reading | Where |
 |---|---|---|
-| −40 C | ACCN40 | ACCN40WHERE |
+| −40 C | −18.8 mV | ff_n40C_1v71, a mismatch sample |
 | 27 C | −16.5 mV | sf_027C_1v80 |
-| 125 C | ACC125 | ACC125WHERE |
+| 125 C | +18.9 mV | fs_125C_1v89, a further seed |
 
-The worst of the recorded conversions lies 1.2 mV inside ±20 mV. The readout map's script adds to
+The worst of the recorded conversions lies 1.1 mV inside ±20 mV. The readout map's script adds to
 the fit's worst error before the logic's rounding (19.6 mV) the rounding that c1 and c2 can bring
 on another part ((|a| + |b|)/2 codes and half a code, 3.9 mV) and three sigma of the VT code's
 noise, which gives 24.8 mV, so a part whose crossings round the other way can read past ±20 mV.
@@ -171,8 +172,8 @@ tried first (doc/attempts/vt_error_1.md and _2.md) and left ±33.7 mV and ±26.9
 
 The VT code's noise is an estimate from .noise on the extracted blocks (doc/noise.md), because
 ngspice's devices make no noise in a transient, so every decision of a simulated conversion is
-deterministic. Under the map it is NOISERANGE rms over the five corners, most of it from the
-comparator's preamp at the upper crossing, which the map weighs by 2.
+deterministic. Under the map it is 0.10 to 0.17 codes (0.24 to 0.41 mV) rms over the five corners,
+most of it from the comparator's preamp at the upper crossing, which the map weighs by 2.
 
 The specification's stretch rows (nonlinearity 0.5%, VT error ±10 mV) are printed and gate
 nothing. The VT error meets ±10 mV at tt and ss, and the nonlinearity meets 0.5% at none.
@@ -202,9 +203,9 @@ Gate and tap3 through one calibration at tt_027C_1v80 (conversion bench, extract
 
 ## Power and area
 
-The sensor draws 104.8 uW at the typical corner while it converts, against 200 uW. The analog
+The sensor draws 105.2 uW at the typical corner while it converts, against 200 uW. The analog
 core takes 68.4 uW from vdd and vref over one calibration (63.4 uW at ss_n40C_1v71, 85.7 uW at
-ff_125C_1v89, 82.0 uW at fs_125C_1v89 and 73.4 uW at ff_n40C_1v71), and the routed logic 36.4 uW at the typical corner with a switching activity of
+ff_125C_1v89, 82.0 uW at fs_125C_1v89 and 73.4 uW at ff_n40C_1v71), and the routed logic 36.75 uW at the typical corner with a switching activity of
 0.1 (flow bench, sky130_fd_sc_hd__tt_025C_1v80). The logic is not simulated at transistor level,
 so the power row adds its flow figure, the larger of it and the 30 uW allowance, to the core's.
 While done is high the string still draws its 22 uW from vref, the logic's clock runs, and the
@@ -261,7 +262,7 @@ below comes from the run named above.
 
 | Figure | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | fs_125C_1v89 | ff_n40C_1v71 |
 |---|---|---|---|---|---|
-| VT code, model / transistors | 173 / 173 | 214 / 214 | 118 / 118 | 147 / 147 | 195 / 195 |
+| VT code, model / transistors | 177 / 177 | 221 / 221 | 110 / 110 | 141 / 141 | 203 / 203 |
 | c1, model / transistors | 111 / 111 | 131 / 131 | 83 / 83 | 97 / 97 | 122 / 122 |
 | c2, model / transistors | 189 / 189 | 208 / 208 | 160 / 160 | 173 / 173 | 200 / 200 |
 | tap3 at the c1 strobe, model / transistors | 113.37 / 113.27 mV | 110.37 / 110.33 mV | 111.60 / 111.30 mV | 111.04 / 110.68 mV | 111.18 / 110.97 mV |

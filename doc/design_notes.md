@@ -375,7 +375,8 @@ within ±2, puts b at its limit and a at 0.316 (doc/attempts/vt_error_3.md). Its
 corners and their samples and within 18.4 mV at the own points, where the knee correction alone
 left 33.7 mV. A fit without the bound on b left 5 to 12 mV at the corners and 21 to 36 mV at the
 own points in a trial on the runs of the staircase reference, so the bound is what keeps the fit
-honest between the corners. SEEDSNOTE
+honest between the corners. Sixteen further seeds at fs_125C_1v89 and ff_n40C_1v71 read +9.6 to
++18.9 mV and −17.9 to −7.1 mV (doc/seeds.csv), so the margin at the worst reading is 1.1 mV.
 
 ### Kit well diode stalled every transient
 With the kit's parasitic p-well to deep n-well diode at each attenuator well, tap3 rang by hundreds
@@ -599,6 +600,8 @@ uW allowance. The 48 flip-flops' clock pins alone draw 19.4 uW, and a tree of cl
 15.6 uW, which clkbuf_4 cut to 9 uW. The power row now adds the flow's figure, and the sensor
 stays at about 100 uW. Gating the clock of the 26 result registers, which load once a
 calibration, is the next step if the allowance is to hold.
+The readout map's two constant multiplications raised the routed logic to 36.75 uW (flow bench in
+the clean-clone run at 0615575), and the power row now adds 36.8 uW.
 
 ### Logic bench at the fitted device figures
 The logic bench first ran at stimulus values of its own (0.45 to 0.49 pF on tap3, the first

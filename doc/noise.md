@@ -26,12 +26,12 @@ The parts at tap3 and the level are summed in power at the comparator's input. T
 reaches the input scaled by tap3's change per code over the gate's. The sum at each crossing is
 divided by tap3's change per code there, which for c1 is the difference of tap3 at the strobes
 of the c1 and c1 + 1 trials of the conversion, and for c2 the DC step, because the c2 trial is
-nearly a DC crossing. For VT = a c1 + b c2 + k0 with a = 3 and b = -1, the noise is
+nearly a DC crossing. For VT = a c1 + b c2 + k0 with a = 0.316406 and b = 2, the noise is
 sqrt((a sigma_c1)^2 + (b sigma_c2)^2) codes of vref/512.
 
 ## Results
 
-The figures come from `make noise` on commit 9ccb69d with uncommitted changes. Each corner's run is in
+The figures come from `make noise` on commit 7faa27f. Each corner's run is in
 build/noise/ under the corner's name.
 
 | Figure | Unit | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | fs_125C_1v89 | ff_n40C_1v71 |
@@ -44,7 +44,7 @@ build/noise/ under the corner's name.
 | Attenuator channels at tap3, c1 trial | uV | 99.68 | 84.35 | 120.5 | 121.1 | 85.6 |
 | Attenuator channels at tap3, c2 trial | uV | 91.54 | 83.43 | 112 | 111.6 | 72.11 |
 | Reset kT/C on tap3 at release | uV | 84.9 | 74.57 | 98.01 | 97.17 | 74.3 |
-| Share of a step at release left at the c1 strobe |  | 0.0927 | 0.0572 | 0.184 | 0.196 | 0.0467 |
+| Share of a step at release left at the c1 strobe |  | 0.0923 | 0.0572 | 0.184 | 0.196 | 0.0467 |
 | tap3 at the c1 trial | uV | 99.99 | 84.46 | 121.8 | 122.6 | 85.68 |
 | tap3 at the c2 trial | uV | 91.54 | 83.43 | 112 | 111.6 | 72.11 |
 | Level 24 at the comparator | uV | 49.71 | 42.32 | 58.03 | 57.42 | 42.09 |
@@ -52,14 +52,14 @@ build/noise/ under the corner's name.
 | Gate bandwidth at the c1 trial | MHz | 7.781 | 6.763 | 10.76 | 9.675 | 6.8 |
 | Gate at the c1 trial | uV | 66.73 | 58.76 | 83.17 | 82.65 | 56.59 |
 | Gate at the c2 trial | uV | 113 | 118.8 | 104.1 | 105.1 | 113.9 |
-| tap3 change per code at c1 | mV | 4.118 | 3.838 | 3.925 | 4.166 | 3.632 |
+| tap3 change per code at c1 | mV | 4.117 | 3.838 | 3.922 | 4.173 | 3.631 |
 | tap3 change per code at c2 | mV | 3.29 | 3.48 | 2.757 | 2.738 | 3.52 |
 | Input-referred noise at c1 | uV | 198.8 | 169.1 | 238.5 | 237.7 | 167.3 |
 | Input-referred noise at c2 | uV | 207.8 | 189.1 | 238.6 | 236.5 | 181.5 |
 | c1 noise | codes rms | 0.0483 | 0.0441 | 0.0608 | 0.057 | 0.0461 |
 | c2 noise | codes rms | 0.0631 | 0.0543 | 0.0866 | 0.0864 | 0.0516 |
-| VT noise | codes rms | 0.158 | 0.143 | 0.202 | 0.192 | 0.148 |
-| VT noise | mV rms | 0.37 | 0.335 | 0.473 | 0.449 | 0.346 |
+| VT noise | codes rms | 0.127 | 0.11 | 0.174 | 0.174 | 0.104 |
+| VT noise | mV rms | 0.298 | 0.257 | 0.408 | 0.407 | 0.244 |
 | String segment's noise over 4kTR |  | 1 | 1 | 1 | 1 | 1 |
 
 Every run checks that one res_high_po_2p85 segment of the string makes 4kTR of thermal noise in

@@ -59,4 +59,5 @@ recorded runs, and a die whose crossings round the other way can read past it.
 ## Result
 
 Met at the five corners, their samples and the own points of the record, with 1.2 mV of margin.
-The 16 further seeds at the worst two corners are recorded in doc/seeds.csv (`make seeds`).
+The 16 further seeds at the worst two corners (`make seeds`, doc/seeds.csv, same commit) read
++9.6 to +18.9 mV at fs_125C_1v89 and −17.9 to −7.1 mV at ff_n40C_1v71.
