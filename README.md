@@ -29,7 +29,7 @@ Every analog block is drawn (layout/), and every whole-circuit figure below simu
 extracted netlists of the attenuator, the comparator, the DAC and the mux (capacitance only), with
 the kit cells as schematics and the top level's wire loads between the blocks and well junctions.
 The Source column says which netlist or model made each figure. The figures come from one
-clean-clone run of `.ci/run` on this machine at commit CICOMMIT (the sign-off of
+clean-clone run of `.ci/run` on this machine at commit 1f197cd (the sign-off of
 signoff/toltap.toml inside it), with the readout map in use, and the bench that made each is
 named in the last column. fs is fs_125C_1v89 (low passives) and ff cold is ff_n40C_1v71 (high
 passives), the two corners of the operating box where the VT error drifts furthest. The model
@@ -92,7 +92,7 @@ wider input pair meets it but slows the lower crossing, which the map was not fi
 In DC, tap3 never falls to level 24 at any corner, so c1 is the code at which tap3 charges to
 112.5 mV within the 200 ns after its release. The two-point code 3·c1 − c2 + 1 therefore reads
 32 to 99 mV below the line's intercept over the five corners, by an amount that changes little
-between dies but rises by 36 to 46 mV from −40 C to 125 C at every process, because c1 is a
+between dies but rises by 36 to 46 mV from −40 C to 125 C at tt, ss, ff and fs, because c1 is a
 weak-inversion charging event while the line's intercept extrapolates strong inversion. One knee
 correction added to the two-point code leaves ±33.7 mV over the box.
 
@@ -100,7 +100,9 @@ The logic therefore reports VT = a·c1 + b·c2 + k0, rounded half up and clamped
 with a, b and k0 in 1/256 of a code in rtl/toltap_knee.svh (parameters MAP_C1, MAP_C2 and
 MAP_OFFSET of toltap_sar). The map in use is a = 0.316, b = 2.000 and k0 = −235.95 codes. Since
 c1 and c2 step the gate by two VT codes each, its gain on VT is (a + b)/2 = 1.16, and it no longer
-cancels η, which moves by under 0.003 between mismatch samples (about 2 mV of result). The plain
+cancels η, which moves by under 0.003 between mismatch samples (about 2 mV of result). A shift of
+the threshold alone moves the code 1.16 times as far (doc/model_threshold.md), because the map
+follows the line over the box, where the threshold and the knee move together. The plain
 codes c1 and c2 stay readable, and the two-point code of the specification is 3·c1 − c2 + 1.
 
 `make readout-map RUN="..."` records the conversions of the last `signoff run
@@ -120,8 +122,8 @@ the 10 MHz clock, because c1 depends on the 200 ns of charging.
 | 0.316·c1 + 2.000·c2 − 235.95, in use | −18.8 to +18.6 mV | −18.4 to +10.7 mV | doc/attempts/vt_error_3.md |
 
 The 16 further seeds of `make seeds` (doc/seeds.csv) read +9.6 to +18.9 mV at fs_125C_1v89 and
-−17.9 to −7.1 mV at ff_n40C_1v71, so the worst reading over the corners, 48 samples and the own
-points is 18.9 mV. The fit's worst before the logic's rounding (19.6 mV) grown by the rounding
+−17.9 to −7.1 mV at ff_n40C_1v71, so the worst reading over the corners, their 40 samples, the 32
+further seeds and the own points is 18.9 mV. The fit's worst before the logic's rounding (19.6 mV) grown by the rounding
 that c1 and c2 can bring on another part (3.9 mV) and three sigma of the noise is 24.8 mV, so a
 part whose crossings round the other way can read past ±20 mV.
 
@@ -205,25 +207,37 @@ every failure is on the pending list.
 
 One thread a run. The second column gives the time of `time signoff sim signoff/toltap.toml
 BENCH --corner tt_027C_1v80 --samples 0`, which includes the extraction of the four drawn blocks.
-The third gives the wall time of each run inside the clean-clone CI run at commit CICOMMIT, where
+The third gives the wall time of each run inside the clean-clone CI run at commit 1f197cd, where
 eight runs share the 8 cores. The comparator, flow, logic, linearity and well_leakage figures of
 the second column were measured before the DAC and the mux were drawn, the model bench was not
 timed alone, and the conversion was timed on a machine shared with a CI run.
 
 | Bench | Alone | One run inside CI | Runs in `signoff run signoff/toltap.toml` |
 |---|---|---|---|
-| conversion (its DC reference sweep, 1 to 4 s, and one whole calibration) | 162 s wall, 136 s CPU | CONVCI | 45 (5 corners, and 8 mismatch samples at each) |
-| model (block runs, fits, the comparator scan, a model calibration and a transistor conversion) | | MODELCI | 5 |
-| model_fit (the model's static fits) | 147 s | FITCI | 3, and 3 more for the model fault |
-| settling | 86 s | SETTLECI | 5 |
-| linearity | 6 s | 4 to 5 s | 5 |
-| dac_path | 54 s | 65 s | 1 |
+| conversion (its DC reference sweep, 1 to 4 s, and one whole calibration) | 162 s wall, 136 s CPU | 131 to 194 s | 45 (5 corners, and 8 mismatch samples at each) |
+| model (block runs, fits, the comparator scan, a model calibration and a transistor conversion) | | 1327 to 1520 s, of which the scan 1070 to 1132 CPU s | 5 |
+| model_fit (the model's static fits) | 147 s | 69 to 186 s | 3, and 3 more for the model fault |
+| settling | 86 s | 83 to 98 s | 5 |
+| linearity | 6 s | 4 to 6 s | 5 |
+| dac_path | 54 s | 59 s | 1 |
 | comparator | 10 s | 7 to 11 s | 5, and 40 mismatch samples |
 | well_leakage | 4 s | 5 s | 2 |
-| flow (synthesis, placement, routing and the corner reports, on 2 cores) | 131 s | FLOWCI | 1 |
-| logic (logic bench and reset test) | 24 s | 30 s | 1, and 1 more for the logic fault |
+| flow (synthesis, placement, routing and the corner reports, on 2 cores) | 131 s | 115 s | 1 |
+| logic (logic bench and reset test) | 24 s | 33 s | 1, and 1 more for the logic fault |
 
-CITEXT
+The clean-clone run of `.ci/run` (fresh clone, empty HOME, CI=true) took 50.9 minutes of wall
+time on 8 cores at commit 1f197cd, with the model record's runs of `make model-crossing` waiting at
+the lowest priority beside it. The sign-off of signoff/toltap.toml took 47 minutes of it (41 for
+its benches, 6 for the planted faults), the four drawn blocks' configurations about 3 minutes
+together and the unit tests 1.5 minutes. The run before it, at 0615575, took 47.1 minutes up to a
+planted fault whose patch no longer applied, with the same figures but the power. That is over
+the 35 minutes that the plan allows. signoff starts the five model runs after the 45
+conversions, and their comparator scans (about 1100 CPU s each) set the end of the sign-off. A
+conversion must take at most 2 CPU minutes. Its DC reference costs 1 to 4 s, and the calibration
+took 136 CPU s with the extraction of the four blocks on a shared machine, so the limit is met
+only narrowly, if at all. This run's CPU time was not measured. The earlier runs' 268 to 281 CPU
+minutes would need about 140 minutes on a 2-core machine, past CI's 120-minute limit (see
+doc/design_notes.md).
 
 `make noise` (five corners, one run each), `make own-points` (eight conversions), `make seeds`
 (34 conversions) and `make model-crossing` (eleven model runs) run outside CI.

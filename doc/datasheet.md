@@ -93,7 +93,7 @@ specification.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on this machine at commit CICOMMIT,
+Every figure below comes from one clean-clone run of `.ci/run` on this machine at commit 1f197cd,
 with the readout map in use, whose `signoff run signoff/toltap.toml` ran every bench at the five lock corners. fs is
 fs_125C_1v89 (the slowest n-channel, hot, high supply, low passives) and ff cold is ff_n40C_1v71
 (fast, cold, low supply, high passives). The attenuator, the comparator, the DAC and the mux are
@@ -277,16 +277,13 @@ below comes from the run named above.
 The model's η is judged at the three sign-off corners only, like the transistors' η.
 
 The long records of the model are in doc/model_threshold.md (VT code against a swept threshold
-shift at each corner) and doc/model_crossing.md (the lower crossing moved across one code at ff).
-They were made before the DAC and the mux were drawn, with K = 31, and have not been run again.
-The VT code follows a threshold shift within 3.5 codes of the ideal move over ±60 mV, which is
-the quantisation of 3·c1 − c2 at the two ends of each move. Across the code at ff the model and
-the transistors disagree on c1 at 4 of 11 steps, by one code (3 VT codes). The comparator decides
-in order there, with the trip point in place at 1.27 to 1.33 mV at every step, but the model reads
-tap3 0.2 to 0.5 mV high at the c1 strobe, so it decides differently wherever the transistors' tap3
-lies that close to the trip point. At the five corners the model agrees with the transistors,
-but at tt_027C_1v80 the transistors' tap3 at the c1 strobe lies only 0.21 mV below the trip point
-and the model's 0.11 mV below it, so the agreement there has little margin.
+shift at each corner) and doc/model_crossing.md (the lower crossing moved across one code at ff),
+both with the readout map in use. The threshold record takes each corner's parameters from the
+model bench of the clean-clone run at 0615575, whose model bench is the same as at 1f197cd. Under
+the map the VT code moves by 1.16 times a pure threshold shift, the map's gain, so over ±60 mV it
+lies −4.4 to +5.4 codes from the ideal move. The map was fitted to follow the line's intercept over
+the box, where the threshold and the lower crossing's knee move together, and a shift of the
+threshold alone is not what it was fitted on. CROSSINGTEXT
 
 ## Integration
 

@@ -456,7 +456,9 @@ fine-step point of the scan took 23.5 CPU s with the extracted DAC and 17.6 s wi
 in a run at tt_027C_1v80 outside the sign-off. Listing the model benches first in
 signoff/toltap.toml did not start them sooner. The CI run still began them after the 45
 conversions, about 15 minutes in, so they end the sign-off, and the benches keep their old order. No change was made that would
-thin the scan or the mismatch samples, and the time stays on the pending list (ci_time).
+thin the scan or the mismatch samples, and the time stays on the pending list (ci_time). With the
+DC reference in every conversion and without its staircase, the run at 1f197cd took 50.9
+minutes, the conversions 131 to 194 s each inside it.
 
 ### Reset never reached the logic with the clock stopped
 With rst_n low from time zero and no clock edge before its release, Icarus saw no falling edge
@@ -586,6 +588,11 @@ of the top level starts a gmin-stepping search, as the linearity bench showed be
 bench's transfer sweep took 3 minutes at 5 mV steps. It now runs from 0.6 V to 1.2 V in 10 mV
 steps, since k needs only the crossing of level 72, which lies at a gate of 0.75 V (code 160 at
 ff_125C_1v89) or more at all five corners.
+
+### Model record's runs past their time limit
+`make model-crossing` run at the lowest priority beside a CI run got so little of the machine that
+9 of its 11 model runs passed the bench's 45-minute limit, and the record failed to read them. It
+was run again alone, with all 11 runs at once.
 
 ### Co-simulation image path lowered
 ngspice lowers the case of a model's parameters, so the d_cosim image named by its absolute path
