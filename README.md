@@ -174,10 +174,11 @@ Four planted faults are patches under tests/faults/ that signoff applies to a co
 
 `make model-threshold` and `make model-crossing` write the model's long records to
 doc/model_threshold.md and doc/model_crossing.md, and `make plots` draws the datasheet's plots
-from the last whole sign-off run. The crossing record at ff misses ±2 codes at 4 of 11 steps.
-The comparator decides in order at every step, but the model reads tap3 0.2 to 0.5 mV high at the
-c1 strobe, and wherever the transistors' tap3 lies that close to the trip point the two disagree on
-c1 by one code. This stays open in `signoff/pending`.
+from the last whole sign-off run. The crossing record at ff keeps the VT codes of the model and
+the transistors within 1 code at all 11 steps. The model still decides c1 one code apart from the
+transistors at 5 of them, because it reads tap3 a few tenths of a millivolt high at the c1 strobe
+where the transistors' tap3 lies that close to the trip point, but the readout map weighs c1 by
+0.32.
 
 ## Quick start
 

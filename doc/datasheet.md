@@ -283,7 +283,12 @@ model bench of the clean-clone run at 0615575, whose model bench is the same as 
 the map the VT code moves by 1.16 times a pure threshold shift, the map's gain, so over ±60 mV it
 lies −4.4 to +5.4 codes from the ideal move. The map was fitted to follow the line's intercept over
 the box, where the threshold and the lower crossing's knee move together, and a shift of the
-threshold alone is not what it was fitted on. CROSSINGTEXT
+threshold alone is not what it was fitted on. The crossing record (`make model-crossing` at
+7faa27f, whose model bench and conversion are those of 1f197cd) steps vref so that the lower
+crossing at ff moves across one code. The model and the transistors still disagree on c1 by one
+code at 5 of 11 steps, where the transistors' tap3 at the c1 strobe lies within a few tenths of a
+millivolt of the trip point, but under the map one code of c1 moves the VT code by 0.32 codes, so
+the VT codes differ by at most 1 code, within the ±2 codes of the agreement row.
 
 ## Integration
 
