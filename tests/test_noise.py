@@ -1,4 +1,6 @@
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +11,19 @@ from tools.spice_runs import BenchError
 from tools.wrdata import TableError
 
 CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def rc_run(tmp_path_factory):
+    """ngspice's noise of the RC case, run into a scratch folder."""
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    folder = tmp_path_factory.mktemp("noise_rc")
+    shutil.copy(CASES / "noise_rc.sp", folder)
+    print("running ngspice on tests/cases/noise_rc.sp")
+    run = subprocess.run(["ngspice", "-b", "noise_rc.sp"], cwd=folder, capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder
 KT_300 = noise.BOLTZMANN * 300.15
 
 
@@ -54,9 +69,9 @@ def test_settled_power_needs_a_spectrum_that_falls_away():
     assert noise.settled_power(frequency, falling, "pole") == pytest.approx(1e-16 * 1e6 * math.pi / 2, rel=3e-3)
 
 
-def test_ngspice_spectrum_of_rc_gives_kt_over_c():
+def test_ngspice_spectrum_of_rc_gives_kt_over_c(rc_run):
     print("integrating ngspice's noise spectrum of 8 kOhm and 1 pF, which must give kT/C")
-    frequency, density = noise.spectrum(CASES / "noise_rc_spectrum.txt")
+    frequency, density = noise.spectrum(rc_run / "noise_rc_spectrum.txt")
     rms = math.sqrt(noise.settled_power(frequency, density ** 2, "rc"))
     pole = 1 / (2 * math.pi * 8e3 * 1e-12)
     expected = math.sqrt(KT_300 / 1e-12 * (1 - 2 / math.pi * pole / 1e10))
@@ -152,9 +167,9 @@ def test_combine_uses_each_crossing_with_its_own_parts():
         noise.combine(parts)
 
 
-def test_read_raw_totals_of_ngspice():
+def test_read_raw_totals_of_ngspice(rc_run):
     print("reading ngspice's integrated noise of 10 kOhm and 40 kOhm on 1 pF")
-    names, data = noise.read_raw(CASES / "noise_rc_totals.raw")
+    names, data = noise.read_raw(rc_run / "noise_rc_totals.raw")
     totals = dict(zip(names, data[0]))
     generators = noise.generator_totals(names, "onoise_total")
     assert sorted(generators) == ["onoise_total_r1", "onoise_total_r2"]
@@ -162,12 +177,12 @@ def test_read_raw_totals_of_ngspice():
     assert totals["onoise_total_r2"] ** 2 / totals["onoise_total"] ** 2 == pytest.approx(0.2, rel=1e-3)
 
 
-def test_read_raw_fails_on_a_missing_or_garbled_file(tmp_path):
+def test_read_raw_fails_on_a_missing_or_garbled_file(rc_run, tmp_path):
     print("checking that a missing, garbled or complex raw file fails")
     with pytest.raises(BenchError, match="no such file"):
         noise.read_raw(tmp_path / "missing.raw")
 
-    blob = (CASES / "noise_rc_totals.raw").read_bytes()
+    blob = (rc_run / "noise_rc_totals.raw").read_bytes()
     marker = blob.index(b"Binary:\n") + len(b"Binary:\n")
     garbled = tmp_path / "garbled.raw"
     garbled.write_bytes(blob[:marker] + np.array([np.nan]).tobytes() + blob[marker + 8:])
@@ -260,9 +275,9 @@ def test_recombine_with_another_map(tmp_path):
         noise.recombine(tmp_path / "noise_parts.txt", 2.0, 1.0)
 
 
-def test_single_pole_noise_of_rc_gives_kt_over_c():
+def test_single_pole_noise_of_rc_gives_kt_over_c(rc_run):
     print("gate-style integration of ngspice's 8 kOhm and 1 pF spectrum: 4kTR, its pole and kT/C")
-    names, data = noise.read_raw(CASES / "noise_rc_spectra.raw")
+    names, data = noise.read_raw(rc_run / "noise_rc_spectra.raw")
     frequency = noise.raw_column(names, data, "frequency")
     power = noise.raw_column(names, data, "onoise_spectrum") ** 2
     low, corner, rms = noise.single_pole_noise(frequency, power)
@@ -280,18 +295,18 @@ def test_single_pole_noise_needs_a_flat_start():
         noise.single_pole_noise(frequency, np.full(frequency.shape, 1e-16))
 
 
-def test_group_spectra_of_a_binary_raw(monkeypatch):
+def test_group_spectra_of_a_binary_raw(rc_run, monkeypatch):
     print("grouping ngspice's binary spectra of 10 kOhm and 40 kOhm on 1 pF")
     monkeypatch.setattr(noise, "GROUPS", {"first": ("_r1",), "second": ("_r2",)})
-    frequency, total, powers = noise.group_spectra(CASES / "noise_rc_spectra.raw", ("first", "second"), "rc")
+    frequency, total, powers = noise.group_spectra(rc_run / "noise_rc_spectra.raw", ("first", "second"), "rc")
     assert len(frequency) == 141
     assert noise.integrate(frequency, powers["first"]) / noise.integrate(frequency, total) == pytest.approx(0.8, rel=1e-3)
     assert noise.integrate(frequency, powers["second"]) / noise.integrate(frequency, total) == pytest.approx(0.2, rel=1e-3)
 
 
-def test_binary_raw_cut_short_fails(tmp_path):
+def test_binary_raw_cut_short_fails(rc_run, tmp_path):
     print("checking that a binary raw file cut short fails")
     cut = tmp_path / "cut.raw"
-    cut.write_bytes((CASES / "noise_rc_spectra.raw").read_bytes()[:-8])
+    cut.write_bytes((rc_run / "noise_rc_spectra.raw").read_bytes()[:-8])
     with pytest.raises(BenchError, match="bytes"):
         noise.read_raw(cut)
