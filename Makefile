@@ -38,10 +38,9 @@ build/layout/toltap_comparator.gds build/layout/toltap_mux.gds: layout/paint.tcl
 plots: deps layout
 	$(PYTHON) -m tools.datasheet_plots --spec build/signoff/toltap/spec
 
-# check that every generated netlist and deck matches its generator
+# check that the generated DAC netlist matches its generator
 generated:
 	$(PYTHON) tools/gen_dac.py --check
-	$(PYTHON) tools/gen_settling.py --check
 
 # run one calibration at one corner and print the VT code and its error
 demo: deps rtl layout

@@ -5,10 +5,10 @@ Vdd vdd 0 {vdd}
 Vcells vdd_cells 0 {vdd}
 
 * two attenuators at the gate of the c1 trial, taps reset for 50 ns and then released
-* Code 83 is c1 at ff_125C_1v89 in the conversion with the drawn attenuator and comparator.
+* Code 81 is c1 at ff_125C_1v89 in the conversion with every block drawn.
 * tap3 here lacks the comparator and the top level's loads, so it charges faster and the
 * leakage moves it more than in the sensor.
-.param gate_c1={83*vref/256}
+.param gate_c1={81*vref/256}
 Vgate gate 0 {gate_c1}
 Vrst reset 0 pwl(0 {vdd} 50n {vdd} 51n 0)
 Xrst_driver reset 0 0 vdd_cells vdd_cells rst sky130_fd_sc_hd__buf_2
@@ -20,9 +20,9 @@ Xleaky vdd 0 gate leaky1 leaky2 leaky3 rst toltap_atten
 Vwell_m4 well_m4 0 0
 Vwell_m3 well_m3 0 0
 Vwell_m2 well_m2 0 0
-Xwell_m4 well_m4 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=604 perim=139
-Xwell_m3 well_m3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=112.9 perim=60.8
-Xwell_m2 well_m2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=76.8 perim=49.6
+Xwell_m4 well_m4 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1055.1 perim=183.8
+Xwell_m3 well_m3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=203.2 perim=88.8
+Xwell_m2 well_m2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=130.9 perim=66.4
 
 * their leakage into the second attenuator's taps
 * The kit's diode on a tap stalls the transient, so the leakage found at the full supply is

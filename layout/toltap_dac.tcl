@@ -57,12 +57,15 @@ proc dac_track {k} {
 # String and first switch level
 
 # Geometry in um. Bars lie along x, end to end, 32 a row with a dummy in slot 0 and slot 33.
+# Offsets along y are taken from the bar's edge, so that they follow the bar's width.
+set bar_width 5.73
+set bar_half [expr {$bar_width / 2.0}]
 set string_pitch 5.64      ;# bar length 5.16 and the kit's 0.48 between bars
-set string_row 15.6        ;# row pitch
+set string_row [expr {2 * $bar_half + 12.75}]   ;# row pitch
 set string_x0 6.58         ;# centre of slot 0
-set string_y0 6.9          ;# centre of row 0, its lowest metal3 clear of the vss strap
+set string_y0 [expr {$bar_half + 5.475}]        ;# centre of row 0, its lowest metal3 clear of the vss strap
 set string_head 2.52       ;# metal1 on a head reaches this far from the bar's centre
-set string_lane 1.95       ;# n1 lanes above and below the bar's centre
+set string_lane [expr {$bar_half + 0.525}]      ;# n1 lanes above and below the bar's centre
 set string_riser 0.35      ;# n1 risers beside a slot's centre, over the bar body
 set string_vss_x 1.0       ;# supply spines at the left
 set string_vdd_x 2.0
@@ -86,10 +89,13 @@ proc row_y {r} { expr {$::string_y0 + $r * $::string_row} }
 # Find the joint of node q of row r. Even rows run to the right, odd rows back to the left.
 proc node_joint {r q} { expr {$r % 2 ? 32 - $q : $q} }
 
+# Find the distance from a row's centre of a feature at d beyond the bar's edge
+proc beyond {d} { expr {$::bar_half + $d} }
+
 # Find the y of select lane k above the n-switches (s1_k) or below the p-switches (s1b_k)
 proc select_y {r k inverted} {
     set y [row_y $r]
-    expr {$inverted ? $y - 4.8 - 0.6 * $k : $y + 4.5 + 0.6 * $k}
+    expr {$inverted ? $y - [beyond 3.375] - 0.6 * $k : $y + [beyond 3.075] + 0.6 * $k}
 }
 
 # Find the x of the n1 riser of row r in the block of slots 4b + 1 to 4b + 4
@@ -121,7 +127,7 @@ proc draw_string {} {
     snap internal
 
     # Make the unit cells, gate contacts away from the bars
-    set bar [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 w 2.85 l 1.0 nx 1 guard 0]
+    set bar [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 w $::bar_width l 1.0 nx 1 guard 0]
     set nswitch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
         w 1.2 l 0.45 nf 1 guard 0 topc 1 botc 0]
     set pswitch [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
@@ -137,7 +143,7 @@ proc draw_string {} {
     # Paint the n-wells of the p-switches before any tap
     for {set r 0} {$r < 8} {incr r} {
         set y [row_y $r]
-        rect nwell 1.5 [expr {$y - 7.7}] [expr {$right + 0.5}] [expr {$y - 2.22}]
+        rect nwell 1.5 [expr {$y - [beyond 6.275]}] [expr {$right + 0.5}] [expr {$y - [beyond 0.795]}]
     }
 
     for {set r 0} {$r < 8} {incr r} {
@@ -155,16 +161,18 @@ proc draw_string {} {
         # Join neighbouring heads at every joint
         for {set j 0} {$j <= 32} {incr j} {
             set x [joint_x $j]
-            rect m1 [expr {$x - 0.4}] [expr {$y - 1.405}] [expr {$x + 0.4}] [expr {$y + 1.405}]
+            rect m1 [expr {$x - 0.4}] [expr {$y - [beyond -0.02]}] [expr {$x + 0.4}] [expr {$y + [beyond -0.02]}]
         }
 
         # Draw the supply rails, p-taps above the n-switches and n-taps below the p-switches
-        tap_rail p [expr {$y + 7.0}] [expr {$string_vss_x - 0.3}] $right
-        tap_rail n [expr {$y - 7.2}] [expr {$string_vdd_x - 0.3}] $right
-        via1_at $string_vss_x [expr {$y + 7.0}]
-        via2_at $string_vss_x [expr {$y + 7.0}]
-        via1_at $string_vdd_x [expr {$y - 7.2}]
-        via2_at $string_vdd_x [expr {$y - 7.2}]
+        set p_rail [expr {$y + [beyond 5.575]}]
+        set n_rail [expr {$y - [beyond 5.775]}]
+        tap_rail p $p_rail [expr {$string_vss_x - 0.3}] $right
+        tap_rail n $n_rail [expr {$string_vdd_x - 0.3}] $right
+        via1_at $string_vss_x $p_rail
+        via2_at $string_vss_x $p_rail
+        via1_at $string_vdd_x $n_rail
+        via2_at $string_vdd_x $n_rail
 
         # Run the select lanes on metal2 across the row to their spines
         for {set k 0} {$k < 4} {incr k} {
@@ -180,18 +188,18 @@ proc draw_string {} {
         for {set q 0} {$q < 32} {incr q} {
             set i [expr {32 * $r + $q}]
             set x [joint_x [node_joint $r $q]]
-            getcell $nswitch child 0 0 parent [um [expr {$x + 0.37}]] [um [expr {$y + 3.155}]]
-            getcell $pswitch child 0 0 parent [um [expr {$x + 0.345}]] [um [expr {$y - 3.33}]]
+            getcell $nswitch child 0 0 parent [um [expr {$x + 0.37}]] [um [expr {$y + [beyond 1.73]}]]
+            getcell $pswitch child 0 0 parent [um [expr {$x + 0.345}]] [um [expr {$y - [beyond 1.905]}]]
 
             # Run the tap wire through the joint to both sources
-            rect m1 [expr {$x - 0.115}] [expr {$y - 2.5}] [expr {$x + 0.115}] [expr {$y + 2.5}]
+            rect m1 [expr {$x - 0.115}] [expr {$y - [beyond 1.075]}] [expr {$x + 0.115}] [expr {$y + [beyond 1.075]}]
             label_at [node_name $i] m1 $x [expr {$y + 0.9}]
 
             # Take the drains to the n1 lanes
             set nd [expr {$x + 0.74}]
             set pd [expr {$x + 0.69}]
-            rect m1 [expr {$nd - 0.115}] [expr {$y + $string_lane}] [expr {$nd + 0.115}] [expr {$y + 2.5}]
-            rect m1 [expr {$pd - 0.115}] [expr {$y - 2.5}] [expr {$pd + 0.115}] [expr {$y - $string_lane}]
+            rect m1 [expr {$nd - 0.115}] [expr {$y + $string_lane}] [expr {$nd + 0.115}] [expr {$y + [beyond 1.075]}]
+            rect m1 [expr {$pd - 0.115}] [expr {$y - [beyond 1.075]}] [expr {$pd + 0.115}] [expr {$y - $string_lane}]
             via1_at $nd [expr {$y + $string_lane}]
             via1_at $pd [expr {$y - $string_lane}]
 
@@ -200,10 +208,10 @@ proc draw_string {} {
             set ng [expr {$x + 0.37}]
             set pg [expr {$x + 0.345}]
             set lane [select_y $r $k 0]
-            rect m1 [expr {$ng - 0.115}] [expr {$y + 3.8}] [expr {$ng + 0.115}] $lane
+            rect m1 [expr {$ng - 0.115}] [expr {$y + [beyond 2.375]}] [expr {$ng + 0.115}] $lane
             via1_at $ng $lane
             set lane [select_y $r $k 1]
-            rect m1 [expr {$pg - 0.115}] $lane [expr {$pg + 0.115}] [expr {$y - 4.2}]
+            rect m1 [expr {$pg - 0.115}] $lane [expr {$pg + 0.115}] [expr {$y - [beyond 2.775]}]
             via1_at $pg $lane
         }
 
@@ -251,7 +259,9 @@ proc draw_string {} {
 
     # Take levels 24 and 72 out to the left edge on their own metal4 wires. Level 24 drops
     # on metal3 below the tracks first, because the n1 tracks of row 0 pass over it on metal4.
-    foreach i {24 72} out_y [list 0.0 [row_y 2]] {
+    # Level 72 runs midway between the two tracks below its row.
+    set below [expr {int(([row_y 2] - $::dac_track_y0) / $::dac_track_pitch)}]
+    foreach i {24 72} out_y [list 0.0 [expr {[dac_track $below] + $::dac_track_pitch / 2.0}]] {
         set r [expr {$i / 32}]
         set x [joint_x [node_joint $r [expr {$i % 32}]]]
         set y [row_y $r]
@@ -284,8 +294,8 @@ proc draw_string {} {
 
     # Draw the supply spines and straps. The vdd spine passes under the vss strap on metal2.
     global dac_vss_strap dac_vdd_strap
-    rect m3 [expr {$string_vss_x - 0.3}] [lindex $dac_vss_strap 0] [expr {$string_vss_x + 0.3}] [expr {$top_y + 7.2}]
-    rect m3 [expr {$string_vdd_x - 0.3}] -0.6 [expr {$string_vdd_x + 0.3}] [expr {$top_y - 7.0}]
+    rect m3 [expr {$string_vss_x - 0.3}] [lindex $dac_vss_strap 0] [expr {$string_vss_x + 0.3}] [expr {$top_y + [beyond 5.775]}]
+    rect m3 [expr {$string_vdd_x - 0.3}] -0.6 [expr {$string_vdd_x + 0.3}] [expr {$top_y - [beyond 5.575]}]
     via2_at $string_vdd_x -0.4
     via2_at $string_vdd_x -3.3
     rect m2 [expr {$string_vdd_x - 0.2}] -3.3 [expr {$string_vdd_x + 0.2}] -0.4

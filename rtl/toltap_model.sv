@@ -11,7 +11,7 @@ module toltap_model (
 
     // Typical-corner values, rounded from the model bench at tt_027C_1v80 on the extracted core
     real vref = 1.2;
-    real tau_gate = 19.6e-9;
+    real tau_gate = 21.9e-9;
     real gate_level [0:255];
     real level24 = 24.0 * 1.2 / 256.0;
     real level72 = 72.0 * 1.2 / 256.0;
@@ -19,11 +19,11 @@ module toltap_model (
     real slope_factor = 1.390;
     real thermal_voltage = 0.025865;
     real specific_current = 1.173e-7;
-    real s4 = 102.0;
-    real seq = 2.018;
-    real tap_capacitance = 7.05e-13;
-    real tap_start = -0.048;
-    real offset24 = 3.0e-3;
+    real s4 = 204.0;
+    real seq = 4.034;
+    real tap_capacitance = 1.16e-12;
+    real tap_start = -0.052;
+    real offset24 = 1.1e-3;
     real offset72 = 0.04e-3;
     real step = 0.5e-9;
 

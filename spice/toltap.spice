@@ -35,12 +35,12 @@ Xcell_cmp out vss vss vdd vdd cmp sky130_fd_sc_hd__buf_1
 
 * attenuator p-wells to the deep n-well at vdd, the part that extraction leaves out
 * Magic extracts each drawn p-well as 0.12 fF/um2 of area capacitance to vdd, with no sidewall.
-* The kit's diode gives 187, 44 and 32 fF for the drawn wells at 1.5 V of reverse bias, and the
+* The kit's diode gives 313, 75 and 51 fF for the drawn wells at 1.5 V of reverse bias, and the
 * difference is placed here. The diode itself stalls every transient of the sensor, so its
 * leakage is checked apart, in the well_leakage bench.
-Cwell_m4 tap3 vdd 115f
-Cwell_m3 tap2 vdd 31f
-Cwell_m2 tap1 vdd 23f
+Cwell_m4 tap3 vdd 186f
+Cwell_m3 tap2 vdd 50f
+Cwell_m2 tap1 vdd 35f
 
 * wires between the blocks, estimated
 * gate, from the tree's output at the DAC's edge to the attenuator's gate bus

@@ -71,8 +71,8 @@ def test_model_eta_falls_with_k():
 
 
 def test_seq_and_ratio():
-    print("seq from a fitted k gives back k, and the design's seq is 1/(1/4 + 1/6 + 1/10)")
-    assert design_seq() == pytest.approx(1 / (1 / 4 + 1 / 6 + 1 / 10), rel=1e-15)
+    print("seq from a fitted k gives back k, and the design's seq is 1/(1/8 + 1/12 + 1/20)")
+    assert design_seq() == pytest.approx(1 / (1 / 8 + 1 / 12 + 1 / 20), rel=1e-15)
     assert chain_ratio(102, seq_from_ratio(0.0172, 102)) == pytest.approx(0.0172, rel=1e-14)
     for bad in (0.0, 1.0, -0.1, math.nan):
         with pytest.raises(FitError):

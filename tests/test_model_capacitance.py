@@ -10,9 +10,9 @@ from tools import model, model_bench, spice_runs
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ("toltap_atten", "toltap_dac", "toltap_mux", "toltap_comparator")
 PARAMS = ROOT / "tests/cases/model_params_tt.txt"
-WELL_LINE = "Cwell_m4 tap3 vdd 115f"
-WELL_F = 115e-15
-C1 = 111
+WELL_LINE = "Cwell_m4 tap3 vdd 186f"
+WELL_F = 186e-15
+C1 = 109
 
 
 def header(path):

@@ -115,7 +115,7 @@ def test_netlist_units():
 
 
 @pytest.mark.parametrize("deck, name", [("linearity.sp", "Xunit"), ("conversion.sp", "XMunit"),
-                                        ("settling.sp", "XMunit")])
+                                        ("model_unit.sp", "Xtriode")])
 def test_bench_unit_matches_netlist(deck, name):
     print(f"the unit device of {deck} must be the attenuator's unit")
     bench = (ROOT / "benches" / deck).read_text()

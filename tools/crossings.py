@@ -12,17 +12,19 @@ from pathlib import Path
 CONFIG = "tools/crossings.toml"
 OUTPUT = Path("build/crossings")
 
-# Case label, corner and the supply or temperature moved off it
-CASES = (
-    ("ss, -40 C, 1.71 V", "ss_n40C_1v71", None),
-    ("ss, -40 C, 1.89 V", "ss_n40C_1v71", "vdd=1.89"),
-    ("ff, 125 C, 1.71 V", "ff_125C_1v89", "vdd=1.71"),
-    ("ss, low res and cap", "ss_n40C_1v71_rclow", None),
-    ("ff, high res and cap", "ff_125C_1v89_rchigh", None),
-)
-
 # Shortest bench of each block
 BENCHES = ("comparator", "dac_path", "linearity", "settling")
+
+# Case label, corner, the supply or temperature moved off it, and the benches that run there
+CASES = (
+    ("ss, -40 C, 1.71 V", "ss_n40C_1v71", None, BENCHES),
+    ("ss, -40 C, 1.89 V", "ss_n40C_1v71", "vdd=1.89", BENCHES),
+    ("ff, 125 C, 1.71 V", "ff_125C_1v89", "vdd=1.71", BENCHES),
+    ("ss, low res and cap", "ss_n40C_1v71_rclow", None, BENCHES),
+    ("ff, high res and cap", "ff_125C_1v89_rchigh", None, BENCHES),
+    # Slow transistors hot with slow passives, where the gate recovers slowest from M4's kick
+    ("ss, 125 C, 1.71 V, high res and cap", "ss_n40C_1v71", "temp=125", ("settling",)),
+)
 
 
 def command(bench, corner, at, schematic=False):
@@ -57,7 +59,9 @@ def verdicts(text):
 def run_bench(bench, cases, folder, schematic):
     """Run one bench at every case in turn, since each bench has one run folder."""
     results = []
-    for label, corner, at in cases:
+    for label, corner, at, benches in cases:
+        if bench not in benches:
+            continue
         words = command(bench, corner, at, schematic)
         print(f"running {bench} at {label}: {shlex.join(words)}", flush=True)
         start = time.monotonic()

@@ -10,11 +10,12 @@ LEVELS = 256
 OUTPUT_TAPS = {24: "lvl24", 72: "lvl72"}
 
 # String segment
-# The 2.85 um bar has about 140 Ohm of head, so 1 um of body gives 257 Ohm a
-# segment and 66 kOhm in all at typical (22 uW from 1.2 V). The gate must recover
-# from the kick of the 102-unit M4 at release within 200 ns with ff transistors
-# and high res, which a 2 um body (95 kOhm, 1.6 mV at the strobe) did not allow.
-SEGMENT = "sky130_fd_pr__res_high_po_2p85"
+# The 5.73 um bar with 1 um of body gives 129 Ohm a segment and 33 kOhm in all at
+# typical (44 uW from 1.2 V). The gate must recover from the kick of the 204-unit
+# M4 at release within 200 ns when hot with high res. The 2.85 um bar of the same
+# body (257 Ohm) left 2.5 mV at the strobe there, and its 140 Ohm of head leaves no
+# shorter body that halves it.
+SEGMENT = "sky130_fd_pr__res_high_po_5p73"
 SEGMENT_LENGTH = 1.0
 
 # Tree switches, (nfet W, L, pfet W, L) in um for levels 1 (taps) to 4 (gate)

@@ -7,12 +7,13 @@ from pathlib import Path
 import numpy as np
 
 from tools.fitting import MINIMUM_POINTS, FitError, crossing, fit_line
+from tools.size_attenuator import UNIT_COUNTS
 from tools.wrdata import TableError
 
 CODES = 256
 VREF = 1.2
-M4_UNITS = 102.0
-CHAIN_UNITS = (4.0, 6.0, 10.0)
+M4_UNITS = float(UNIT_COUNTS[3])
+CHAIN_UNITS = tuple(float(count) for count in UNIT_COUNTS[:3])
 LOWER_LEVEL = 24
 UPPER_LEVEL = 72
 
@@ -74,7 +75,7 @@ def default_params():
     model bench at tt_027C_1v80 on the extracted core."""
     return {
         "vref": VREF,
-        "tau_gate": 19.6e-9,
+        "tau_gate": 21.9e-9,
         "gate_level": np.arange(CODES) * VREF / CODES,
         "level24": LOWER_LEVEL * VREF / CODES,
         "level72": UPPER_LEVEL * VREF / CODES,
@@ -83,10 +84,10 @@ def default_params():
         "thermal_voltage": 0.025865,
         "specific_current": 1.173e-7,
         "s4": M4_UNITS,
-        "seq": 2.018,
-        "tap_capacitance": 7.05e-13,
-        "tap_start": -0.048,
-        "offset24": 3.0e-3,
+        "seq": 4.034,
+        "tap_capacitance": 1.16e-12,
+        "tap_start": -0.052,
+        "offset24": 1.1e-3,
         "offset72": 0.04e-3,
         "step": 0.5e-9,
     }

@@ -26,7 +26,6 @@ CODES = 256
 LEVELS = (24, 72)
 FIRST_TRIAL = 128
 
-M4_UNITS = 102
 
 # corners of the step window after each strobe, as in benches/step_window.spice
 WINDOW_SPACING_S = 0.25e-9
@@ -244,8 +243,8 @@ def agreement_bench(corner):
         "slope_factor": device["slope_factor"],
         "thermal_voltage": corner["thermal_voltage"],
         "specific_current": device["specific_current"],
-        "s4": float(M4_UNITS),
-        "seq": k * M4_UNITS / (1 - k),
+        "s4": model.M4_UNITS,
+        "seq": k * model.M4_UNITS / (1 - k),
         "offset24": 0.0,
         "offset72": 0.0,
         "tau_gate": gate_time_constant(folder, gate_level),

@@ -29,10 +29,10 @@ TARGET_ETAS = (0.24, 0.48, 0.725)
 START_TOP_UNITS = 24
 
 # Unit counts of M1 to M4 in the netlist
-UNIT_COUNTS = (4, 6, 10, 102)
+UNIT_COUNTS = (8, 12, 20, 204)
 
 # Reset switch, outside the deep n-well
-RESET_WIDTH = 12.0
+RESET_WIDTH = 24.0
 RESET_LENGTH = 0.45
 
 # Contacted source or drain strip beside each gate, in um
@@ -141,9 +141,13 @@ def netlist(counts=UNIT_COUNTS, width=UNIT_WIDTH, length=UNIT_LENGTH,
         "* longer than needed, because tap3's settling time grows with the square of L.",
         f"* Equation 16 at eta {TARGET_ETAS[0]}, {TARGET_ETAS[1]} and {TARGET_ETAS[2]} gives units "
         + ", ".join(str(count) for count in start) + ".",
-        f"* M4 is raised to {counts[3]} units because the knee near threshold pulls the fitted slope",
-        "* of tap3 well below the level-1 figure, most at ff and 125 C. The slope reaches 0.703 at ff",
-        "* with about 98 units and 0.745 at ss and -40 C with about 106, and the count lies midway.",
+        "* M4 is raised to 102 units against a chain of 4, 6 and 10, because the knee near threshold",
+        "* pulls the fitted slope of tap3 well below the level-1 figure, most at ff and 125 C. The slope",
+        "* reaches 0.703 at ff with about 98 units and 0.745 at ss and -40 C with about 106, and the",
+        f"* count lies midway. Every count is then doubled, to {', '.join(str(count) for count in counts)}, "
+        "because tap3's",
+        "* own load (comparator input, well and wiring) held its settling at the window's low end",
+        "* past 1 mV when hot. Doubling the chain's current dilutes that load.",
         "* Level-1 factors of these counts: " + ", ".join(f"{eta:.3f}" for eta in level1) + ".",
         "* Every device sits in its own p-well with body on its source. The p-well junctions to the",
         "* deep n-well are placed in the top level.",

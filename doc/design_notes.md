@@ -105,6 +105,38 @@ and high res and cap, a case outside the sign-off corners, the same bench gives 
 larger kick too late. Its figures and the attenuators tried against it are in "Toltap crossing
 runs".
 
+### Settling at the window's low end when hot
+The settling bench's steps ended at codes 124, 147 and 171, fixed in its case list and taken for
+the window's low ends. With VT from the unit device at each corner the window starts at code 136
+(ff_125C_1v89), 149 (fs_125C_1v89), 154 (tt), 162 (ff_n40C_1v71) and 171 (ss_n40C_1v71), so no
+step ended in the lowest 10 to 22 codes of the window at four corners. When hot, those codes are
+where M4 conducts in weak inversion. The bench now sweeps the unit device first and steps from 0
+and from 255 to the lowest code at or above VT + 0.15 V and the code above it. With 4, 6, 10 and
+102 units it read 1.21 mV at fs_125C_1v89 (tap3 after 0 to 149), and in the crossing runs 1.10 mV
+at ff, 125 C and 1.71 V, 1.39 mV at ff with high res and cap and 1.99 mV at ss, 125 C, 1.71 V with
+high res and cap (gate +1.99 mV and tap3 −1.97 mV), against 1 mV.
+
+Two causes add. At release tap3 rises by about 0.28 V and kicks the gate up through M4's gate to
+tap3 capacitance, and the gate recovers through the string's Thevenin resistance and the tree,
+about 19 and 13 kΩ at ss and 125 C. tap3 itself settles with a time constant of about 63 ns there,
+0.91 pF against 14.4 uS in an AC run of the extracted attenuator and comparator with the gate held.
+Of the 0.91 pF, the comparator's input pair holds 0.19 pF, M4's p-well 0.19 pF and the drawn
+wiring between gate and tap3 0.06 pF, and none of them grows with the chain's current. Halving the
+string alone settled the gate but left tap3 worse, because the kick had been driving M4 harder
+while tap3 finished its rise (doc/attempts/settling_1.md). At a fixed η, the chain's current and
+M4's own capacitance scale together, so only the fixed load can be diluted. Every unit count and
+the reset switch are now doubled, and the string is one 5.73 um bar of 1 um body a segment, at
+half its resistance, against the doubled kick (doc/attempts/settling_2.md). That meets the row at
+the five lock corners (0.91 mV worst, at fs_125C_1v89) and at every crossing case but ss, 125 C,
+1.71 V with high res and cap, where it reads 1.94 mV. Wider switches in the tree's levels 2 to 4
+brought that case to 1.59 mV and fs_125C_1v89 to 0.96 mV and were not built
+(doc/attempts/settling_3.md). The cost is 44 uW of string instead of 22 uW, an attenuator of
+5312 um² instead of 3570 um² and a DAC of 38656 um² instead of 32733 um². c1 moved down by one or
+two codes, and the readout map was fitted again (Readout map over the operating box).
+
+M4's two drawn p-wells now cover 1055 um², for which the kit diode gives 313 fF at 1.5 V, so the
+top level places 186, 50 and 35 fF on tap3, tap2 and tap1 beside Magic's area part.
+
 ### Slope drift with temperature is small
 η changes by 0.01 to 0.04 between the corners, not by the 0.077 that the hand model of the design
 review's second finding predicted, so that finding is not confirmed.
