@@ -2,7 +2,7 @@ Toltap noise: thermal noise of one string segment
 
 * one segment of the DAC's string, as tools/gen_dac.py draws it, fed 1 uA
 Ibias 0 top dc 1u ac 1
-Xsegment top 0 0 sky130_fd_pr__res_high_po_2p85 l=1.0
+Xsegment top 0 0 sky130_fd_pr__res_high_po_5p73 l=1.0
 
 .control
 set num_threads=1

@@ -130,3 +130,12 @@ def test_each_code_reaches_its_own_tap_through_four_switches(netlist, code):
         node, hops = feeding[0]["d"], hops + 1
     assert hops == 4
     assert node == gen_dac.tap(code)
+
+
+def test_noise_bench_segment_is_the_strings(netlist):
+    print("the noise bench's segment must be the string's own bar and length")
+    bench = (gen_dac.OUTPUT.parent.parent / "benches/noise_segment.sp").read_text()
+    match = re.search(r"^Xsegment top 0 0 (\S+) l=(\S+)$", bench, re.M)
+    assert match
+    assert match.group(1) == gen_dac.SEGMENT
+    assert float(match.group(2)) == gen_dac.SEGMENT_LENGTH

@@ -560,10 +560,11 @@ def write_record(runs, target):
         lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
     lines += [
         "",
-        "Every run checks that one res_high_po_2p85 segment of the string makes 4kTR of thermal noise in",
-        "`.noise` with the kit's models that signoff loads, and that the string has a share of the gate's",
-        "noise. Loaded through the kit's libs.tech/ngspice library instead, the same segment makes no",
-        "noise at all, because its resistance there is an expression of its own voltage.",
+        "Every run checks that one segment of the string, as tools/gen_dac.py writes it, makes 4kTR of",
+        "thermal noise in `.noise` with the kit's models that signoff loads, and that the string has a",
+        "share of the gate's noise. Loaded through the kit's libs.tech/ngspice library instead, a",
+        "res_high_po_2p85 segment made no noise at all, because its resistance there is an expression of",
+        "its own voltage.",
         "",
         "## What the estimate leaves out",
         "",
