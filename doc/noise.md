@@ -26,46 +26,47 @@ The parts at tap3 and the level are summed in power at the comparator's input. T
 reaches the input scaled by tap3's change per code over the gate's. The sum at each crossing is
 divided by tap3's change per code there, which for c1 is the difference of tap3 at the strobes
 of the c1 and c1 + 1 trials of the conversion, and for c2 the DC step, because the c2 trial is
-nearly a DC crossing. For VT = a c1 + b c2 + k0 with a = 0.316406 and b = 2, the noise is
+nearly a DC crossing. For VT = a c1 + b c2 + k0 with a = 0.308594 and b = 2, the noise is
 sqrt((a sigma_c1)^2 + (b sigma_c2)^2) codes of vref/512.
 
 ## Results
 
-The figures come from `make noise` on commit 7faa27f. Each corner's run is in
+The figures come from `make noise` on commit f9245dd with uncommitted changes. Each corner's run is in
 build/noise/ under the corner's name.
 
 | Figure | Unit | tt_027C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | fs_125C_1v89 | ff_n40C_1v71 |
 |---|---|---|---|---|---|---|
-| c1 found by the conversion | code | 111 | 131 | 83 | 97 | 122 |
+| c1 found by the conversion | code | 109 | 130 | 81 | 95 | 121 |
 | c2 found by the conversion | code | 189 | 208 | 160 | 173 | 200 |
 | Comparator at 0.1125 V | uV | 153.6 | 131.8 | 183.8 | 181 | 130.2 |
 | StrongARM pair's part of it | uV | 10.56 | 9.534 | 12.56 | 12.18 | 8.815 |
 | Comparator at 0.3375 V | uV | 158.2 | 135.8 | 189.1 | 186.5 | 133.8 |
-| Attenuator channels at tap3, c1 trial | uV | 99.68 | 84.35 | 120.5 | 121.1 | 85.6 |
-| Attenuator channels at tap3, c2 trial | uV | 91.54 | 83.43 | 112 | 111.6 | 72.11 |
-| Reset kT/C on tap3 at release | uV | 84.9 | 74.57 | 98.01 | 97.17 | 74.3 |
-| Share of a step at release left at the c1 strobe |  | 0.0923 | 0.0572 | 0.184 | 0.196 | 0.0467 |
-| tap3 at the c1 trial | uV | 99.99 | 84.46 | 121.8 | 122.6 | 85.68 |
-| tap3 at the c2 trial | uV | 91.54 | 83.43 | 112 | 111.6 | 72.11 |
-| Level 24 at the comparator | uV | 49.71 | 42.32 | 58.03 | 57.42 | 42.09 |
-| Level 72 at the comparator | uV | 58.8 | 50.47 | 69.74 | 70.21 | 50.09 |
-| Gate bandwidth at the c1 trial | MHz | 7.781 | 6.763 | 10.76 | 9.675 | 6.8 |
-| Gate at the c1 trial | uV | 66.73 | 58.76 | 83.17 | 82.65 | 56.59 |
-| Gate at the c2 trial | uV | 113 | 118.8 | 104.1 | 105.1 | 113.9 |
-| tap3 change per code at c1 | mV | 4.117 | 3.838 | 3.922 | 4.173 | 3.631 |
-| tap3 change per code at c2 | mV | 3.29 | 3.48 | 2.757 | 2.738 | 3.52 |
-| Input-referred noise at c1 | uV | 198.8 | 169.1 | 238.5 | 237.7 | 167.3 |
-| Input-referred noise at c2 | uV | 207.8 | 189.1 | 238.6 | 236.5 | 181.5 |
-| c1 noise | codes rms | 0.0483 | 0.0441 | 0.0608 | 0.057 | 0.0461 |
-| c2 noise | codes rms | 0.0631 | 0.0543 | 0.0866 | 0.0864 | 0.0516 |
-| VT noise | codes rms | 0.127 | 0.11 | 0.174 | 0.174 | 0.104 |
-| VT noise | mV rms | 0.298 | 0.257 | 0.408 | 0.407 | 0.244 |
+| Attenuator channels at tap3, c1 trial | uV | 78.05 | 65.85 | 94.04 | 93.76 | 66.79 |
+| Attenuator channels at tap3, c2 trial | uV | 77.97 | 72.64 | 91.62 | 91.82 | 61.86 |
+| Reset kT/C on tap3 at release | uV | 71.32 | 62.63 | 82.58 | 81.63 | 62.6 |
+| Share of a step at release left at the c1 strobe |  | 0.0959 | 0.0559 | 0.172 | 0.18 | 0.0465 |
+| tap3 at the c1 trial | uV | 78.35 | 65.95 | 95.11 | 94.91 | 66.86 |
+| tap3 at the c2 trial | uV | 77.97 | 72.64 | 91.62 | 91.82 | 61.86 |
+| Level 24 at the comparator | uV | 40.36 | 33.93 | 48.44 | 48.7 | 33.36 |
+| Level 72 at the comparator | uV | 49.95 | 42.63 | 59.79 | 60.79 | 42 |
+| Gate bandwidth at the c1 trial | MHz | 11.15 | 9.497 | 14.61 | 12.99 | 10.17 |
+| Gate at the c1 trial | uV | 63.38 | 55.59 | 78.05 | 77.79 | 53.84 |
+| Gate at the c2 trial | uV | 110.5 | 108.3 | 105.1 | 103.9 | 109.7 |
+| tap3 change per code at c1 | mV | 4.04 | 3.771 | 4.029 | 4.197 | 3.561 |
+| tap3 change per code at c2 | mV | 3.281 | 3.472 | 2.745 | 2.726 | 3.512 |
+| Input-referred noise at c1 | uV | 185.4 | 157.7 | 223 | 221.4 | 155.6 |
+| Input-referred noise at c2 | uV | 199 | 178.9 | 227 | 224.9 | 174 |
+| c1 noise | codes rms | 0.0459 | 0.0418 | 0.0553 | 0.0527 | 0.0437 |
+| c2 noise | codes rms | 0.0607 | 0.0515 | 0.0827 | 0.0825 | 0.0495 |
+| VT noise | codes rms | 0.122 | 0.104 | 0.166 | 0.166 | 0.1 |
+| VT noise | mV rms | 0.286 | 0.243 | 0.39 | 0.389 | 0.234 |
 | String segment's noise over 4kTR |  | 1 | 1 | 1 | 1 | 1 |
 
-Every run checks that one res_high_po_2p85 segment of the string makes 4kTR of thermal noise in
-`.noise` with the kit's models that signoff loads, and that the string has a share of the gate's
-noise. Loaded through the kit's libs.tech/ngspice library instead, the same segment makes no
-noise at all, because its resistance there is an expression of its own voltage.
+Every run checks that one segment of the string, as tools/gen_dac.py writes it, makes 4kTR of
+thermal noise in `.noise` with the kit's models that signoff loads, and that the string has a
+share of the gate's noise. Loaded through the kit's libs.tech/ngspice library instead, a
+res_high_po_2p85 segment made no noise at all, because its resistance there is an expression of
+its own voltage.
 
 ## What the estimate leaves out
 
