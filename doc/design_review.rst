@@ -304,3 +304,9 @@ budget) were then worked through by hand.
        and samples at 18.8 mV, so it was not built. The 16 further seeds at the worst two corners are recorded apart.
      - make own-points and make seeds (doc/own_points.csv, doc/seeds.csv), records
        doc/attempts/vt_error_1.md to _3.md
+   * - 34
+     - Settling steps missed the window's low end, where fs_125C_1v89 read 1.21 mV.
+     - high
+     - Steps to the low end at each corner, attenuator doubled and string halved. ss at 125 C
+       keeps 1.94 mV, pending.
+     - settling bench, crossing runs, doc/attempts/settling_*.md

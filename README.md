@@ -29,7 +29,7 @@ Every analog block is drawn (layout/), and every whole-circuit figure below simu
 extracted netlists of the attenuator, the comparator, the DAC and the mux (capacitance only), with
 the kit cells as schematics and the top level's wire loads between the blocks and well junctions.
 The Source column says which netlist or model made each figure. The figures come from one
-clean-clone run of `.ci/run` on this machine at commit 1f197cd (the sign-off of
+clean-clone run of `.ci/run` on this machine at commit a374545 (the sign-off of
 signoff/toltap.toml inside it), with the readout map in use, and the bench that made each is
 named in the last column. fs is fs_125C_1v89 (low passives) and ff cold is ff_n40C_1v71 (high
 passives), the two corners of the operating box where the VT error drifts furthest. The model
@@ -43,24 +43,24 @@ and the timing, and the VT error at points between the corners.
 | Top-tap nonlinearity | ≤ 1% | 4.04% | 3.00% | 5.39% | 5.36% | 3.07% | extracted | linearity |
 | Top-tap η | 0.70 to 0.75 | 0.732 | 0.744 | 0.704 | | | extracted | linearity |
 | Upper-crossing headroom | ≥ 5 codes | 67.4 | 47.8 | 94.7 | 82.4 | 55.8 | extracted | linearity |
-| Settling, gate and tap at the strobe | ≤ 1 mV | 0.124 mV | 0.352 mV | 0.255 mV | 0.100 mV | 0.200 mV | extracted | settling |
+| Settling, gate and tap at the strobe | ≤ 1 mV | 0.238 mV | 0.514 mV | 0.627 mV | 0.905 mV | 0.109 mV | extracted | settling |
 | Calibration cycles | ≤ 64 | 51.3 | 51.3 | 51.3 | 51.3 | 51.3 | extracted | conversion |
 | VT error, readout map | ±20 mV | −3.6 mV | +0.8 mV | −14.0 mV | +13.9 mV | −12.2 mV | extracted | conversion |
-| VT error, 8 mismatch samples, readout map | ±20 mV | −10.3 to −0.3 mV | −5.9 to +5.7 mV | −17.7 to −5.0 mV | +5.1 to +18.6 mV | −18.8 to −9.8 mV | extracted | conversion |
-| Two-point VT error, 3·c1 − c2 + 1 | | −78.6 mV | −81.3 mV | −60.9 mV | −37.7 mV | −96.6 mV | extracted | conversion |
-| Power, with 36.8 uW of routed logic | ≤ 200 uW | 105.2 uW | | | | | extracted, routed logic | conversion |
+| VT error, 8 mismatch samples, readout map | ±20 mV | −6.7 to −0.1 mV | −3.0 to +3.6 mV | −13.3 to −7.9 mV | +7.8 to +18.6 mV | −18.3 to −9.5 mV | extracted | conversion |
+| Two-point VT error, 3·c1 − c2 + 1 | | −92.6 mV | −88.3 mV | −74.9 mV | −51.8 mV | −103.6 mV | extracted | conversion |
+| Power, with 36.8 uW of routed logic | ≤ 200 uW | 137.6 uW | | | | | extracted, routed logic | conversion |
 | Comparator delay, ±0.5 mV | ≤ 20 ns | 2.82 ns | 4.19 ns | 2.04 ns | 2.18 ns | 3.29 ns | extracted | comparator |
 | Comparator offset, 8 samples, 0.1125 V | ±4 mV | −3.99 to +1.66 mV | −3.99 to +1.65 mV | −4.13 to +1.60 mV | −4.13 to +1.60 mV | −4.09 to +1.65 mV | extracted | comparator |
 | Comparator offset, 8 samples, 0.3375 V | ±4 mV | −4.04 to +1.66 mV | −4.04 to +1.65 mV | −4.18 to +1.60 mV | −4.18 to +1.60 mV | −4.12 to +1.65 mV | extracted | comparator |
-| DAC path resistance, codes 96 to 255 | ≤ 60 kΩ | | 41.1 kΩ | | | | extracted | dac_path |
-| tap3 shift from well leakage at the c1 strobe | ±0.3 mV | | | 0.098 mV | 0.109 mV | | extracted | well_leakage |
+| DAC path resistance, codes 96 to 255 | ≤ 60 kΩ | | 35.3 kΩ | | | | extracted | dac_path |
+| tap3 shift from well leakage at the c1 strobe | ±0.3 mV | | | 0.086 mV | 0.098 mV | | extracted | well_leakage |
 | Comparator decisions out of order in place, c1 and c1 + 1 trials | 0 | 0 | 0 | 0 | 0 | 0 | extracted | model (scan) |
-| Trip point after a high less after a low decision | ±0.3 mV | +0.004 mV | −0.004 mV | −0.051 mV | +0.017 mV | −0.003 mV | extracted | model (scan) |
-| Model VT code less the transistor VT code | ±2 codes | 0 | 0 | 0 | 0 | 0 | model, extracted | model |
+| Trip point after a high less after a low decision | ±0.3 mV | +0.002 mV | 0.000 mV | −0.055 mV | −0.049 mV | 0.000 mV | extracted | model (scan) |
+| Model VT code less the transistor VT code | ±2 codes | 0 | 0 | +2 | −1 | 0 | model, extracted | model |
 | Model η | 0.70 to 0.75 | 0.732 | 0.749 | 0.706 | | | model | model_fit |
 | Logic bench failures, 55 calibrations | 0 | 0 | | | | | RTL and model | logic |
 | Outputs unknown after reset | 0 | 0 | | | | | RTL | logic |
-| Setup and hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 8.07 ns, 0.221 ns | | | | | routed logic | flow |
+| Setup and hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 8.13 ns, 0.223 ns | | | | | routed logic | flow |
 | Violations after detailed routing | 0 | 0 | | | | | routed logic | flow |
 
 η runs at the three sign-off corners only, because it drifts from about 0.69 to 0.76 over the
@@ -74,35 +74,39 @@ ss_n40C_1v71).
 
 | Block | Area | Wiring | Own row, tt / ss / ff / fs / ff cold |
 |---|---|---|---|
-| toltap_atten | 106.9 × 33.4 um (3570 um²) | 625 fF | η 0.732 / 0.744 / 0.704 |
+| toltap_atten | 118.1 × 45.0 um (5312 um²) | 934 fF | η 0.732 / 0.744 / 0.704 |
 | toltap_comparator | 46.8 × 108.6 um (5081 um²) | 254 fF | delay 2.81 / 4.21 / 2.03 / 2.18 / 3.30 ns |
-| toltap_dac | 257.1 × 127.3 um (32733 um²) | 5135 fF | path 41.1 kΩ at ss |
+| toltap_dac | 257.1 × 150.4 um (38656 um²) | 5438 fF | path 35.3 kΩ at ss |
 | toltap_mux | 7.2 × 8.6 um (62 um²) | 12 fF | on resistance 1.63 / 1.50 / 1.93 / 2.20 / 1.26 kΩ |
 
 Rows that are not met are listed in `signoff/pending` with their reasons. The nonlinearity row is
 out of reach in this architecture, because the lower end of the fit window lies on the subthreshold
 floor of the attenuator chain, which no sizing moves (doc/attempts/ holds the three attempts). The
-VT error holds ±20 mV at the five corners and their samples under the readout map, with 1.2 mV of
+VT error holds ±20 mV at the five corners and their samples under the readout map, with 1.4 mV of
 margin, and at the eight points of the box between the corners that doc/own_points.csv records
 (within 18.4 mV). The comparator's offset misses ±4 mV at one mismatch sample by up to 0.18 mV. A
-wider input pair meets it but slows the lower crossing, which the map was not fitted for.
+wider input pair meets it but slows the lower crossing, which the map was not fitted for. The
+settling row holds at the five corners, and misses at one crossing run outside them (slow
+transistors at 125 C and 1.71 V with slow passives), where the gate reads 1.94 mV at the
+window's low end (doc/crossings.md, doc/attempts/settling_1.md to _3.md).
 
 ## Readout map
 
 In DC, tap3 never falls to level 24 at any corner, so c1 is the code at which tap3 charges to
 112.5 mV within the 200 ns after its release. The two-point code 3·c1 − c2 + 1 therefore reads
-32 to 99 mV below the line's intercept over the five corners, by an amount that changes little
-between dies but rises by 36 to 46 mV from −40 C to 125 C at tt, ss, ff and fs, because c1 is a
-weak-inversion charging event while the line's intercept extrapolates strong inversion. One knee
-correction added to the two-point code leaves ±33.7 mV over the box.
+52 to 104 mV below the line's intercept over the five corners, by an amount that changes little
+between dies but rises by 29 to 39 mV from −40 C to 125 C at tt, ss, ff and fs, because c1 is a
+weak-inversion charging event while the line's intercept extrapolates strong inversion. On the
+first drawn core, one knee correction added to the two-point code left ±33.7 mV over the box.
 
 The logic therefore reports VT = a·c1 + b·c2 + k0, rounded half up and clamped at 0 and 1023,
 with a, b and k0 in 1/256 of a code in rtl/toltap_knee.svh (parameters MAP_C1, MAP_C2 and
-MAP_OFFSET of toltap_sar). The map in use is a = 0.316, b = 2.000 and k0 = −235.95 codes. Since
-c1 and c2 step the gate by two VT codes each, its gain on VT is (a + b)/2 = 1.16, and it no longer
-cancels η, which moves by under 0.003 between mismatch samples (about 2 mV of result). A shift of
-the threshold alone moves the code 1.16 times as far (doc/model_threshold.md), because the map
-follows the line over the box, where the threshold and the knee move together. The plain
+MAP_OFFSET of toltap_sar). The map in use is a = 0.309, b = 2.000 and k0 = −234.63 codes. Since
+c1 and c2 step the gate by two VT codes each, its gain on VT is (a + b)/2 = 1.15, and it no longer
+cancels η, which moves by under 0.003 between mismatch samples (about 2 mV of result). A pure shift
+of the threshold moves the code by the map's gain (1.16 in doc/model_threshold.md, recorded under
+the earlier map), because the map follows the line over the box, where the threshold and the knee
+move together. The plain
 codes c1 and c2 stay readable, and the two-point code of the specification is 3·c1 − c2 + 1.
 
 `make readout-map RUN="..."` records the conversions of the last `signoff run
@@ -119,17 +123,20 @@ the 10 MHz clock, because c1 depends on the 200 ns of charging.
 |---|---|---|---|
 | 3·c1 − c2 + 1 + K, K = 28 | −33.7 to +33.7 mV | −25.5 to +29.9 mV | doc/attempts/vt_error_1.md |
 | the same with a charge dummy on tap3, K = 31 | −26.9 to +25.8 mV | −18.9 to +22.9 mV | doc/attempts/vt_error_2.md |
-| 0.316·c1 + 2.000·c2 − 235.95, in use | −18.8 to +18.6 mV | −18.4 to +10.7 mV | doc/attempts/vt_error_3.md |
+| 0.316·c1 + 2.000·c2 − 235.95, on the attenuator of 4, 6, 10 and 102 units | −18.8 to +18.6 mV | −18.4 to +10.7 mV | doc/attempts/vt_error_3.md |
+| 0.309·c1 + 2.000·c2 − 234.63, in use, fitted again on 8, 12, 20 and 204 units | −18.3 to +18.6 mV | −18.4 to +10.7 mV | doc/knee_record.csv, doc/own_points.csv |
 
-The 16 further seeds of `make seeds` (doc/seeds.csv) read +9.6 to +18.9 mV at fs_125C_1v89 and
-−17.9 to −7.1 mV at ff_n40C_1v71, so the worst reading over the corners, their 40 samples, the 32
-further seeds and the own points is 18.9 mV. The fit's worst before the logic's rounding (19.6 mV) grown by the rounding
-that c1 and c2 can bring on another part (3.9 mV) and three sigma of the noise is 24.8 mV, so a
-part whose crossings round the other way can read past ±20 mV.
+The attenuator was doubled for settling at the window's low end (doc/attempts/settling_2.md),
+which moved c1 down by one or two codes, so the map was fitted again by the same procedure. The 16
+further seeds of `make seeds` (doc/seeds.csv) read +5.5 to +16.9 mV at fs_125C_1v89 and −19.2 to
+−8.2 mV at ff_n40C_1v71, so the worst reading over the corners, their 40 samples, the 32 further
+seeds and the own points is 19.2 mV. The fit's worst before the logic's rounding (17.8 mV) grown
+by the rounding that c1 and c2 can bring on another part (3.9 mV) and three sigma of the noise is
+23.0 mV, so a part whose crossings round the other way can read past ±20 mV.
 
 The VT code's noise is an estimate from .noise (doc/noise.md), because ngspice's devices make no
 noise in a transient and every decision of a simulated conversion is deterministic. Under the map
-in use it is 0.10 to 0.17 codes (0.24 to 0.41 mV) rms over the five corners, on commit 7faa27f.
+in use it is 0.10 to 0.17 codes (0.23 to 0.39 mV) rms over the five corners, on commit f9245dd.
 
 ## Real-number model and logic
 
@@ -178,7 +185,8 @@ from the last whole sign-off run. The crossing record at ff keeps the VT codes o
 the transistors within 1 code at all 11 steps. The model still decides c1 one code apart from the
 transistors at 5 of them, because it reads tap3 a few tenths of a millivolt high at the c1 strobe
 where the transistors' tap3 lies that close to the trip point, but the readout map weighs c1 by
-0.32.
+0.32. Both records were made on the attenuator of 4, 6, 10 and 102 units under the earlier map
+and were not run again on the present one.
 
 ## Quick start
 
@@ -208,37 +216,37 @@ every failure is on the pending list.
 
 One thread a run. The second column gives the time of `time signoff sim signoff/toltap.toml
 BENCH --corner tt_027C_1v80 --samples 0`, which includes the extraction of the four drawn blocks.
-The third gives the wall time of each run inside the clean-clone CI run at commit 1f197cd, where
-eight runs share the 8 cores. The comparator, flow, logic, linearity and well_leakage figures of
-the second column were measured before the DAC and the mux were drawn, the model bench was not
-timed alone, and the conversion was timed on a machine shared with a CI run.
+The third gives the wall time of each run inside the clean-clone CI run at commit a374545, where
+eight runs share the 8 cores. The conversion and settling figures of the second column were
+measured on an idle machine on the present design. The comparator, flow, logic, linearity and
+well_leakage figures were measured before the DAC and the mux were drawn, and the model bench was
+not timed alone.
 
 | Bench | Alone | One run inside CI | Runs in `signoff run signoff/toltap.toml` |
 |---|---|---|---|
-| conversion (its DC reference sweep, 1 to 4 s, and one whole calibration) | 162 s wall, 136 s CPU | 131 to 194 s | 45 (5 corners, and 8 mismatch samples at each) |
-| model (block runs, fits, the comparator scan, a model calibration and a transistor conversion) | | 1327 to 1520 s, of which the scan 1070 to 1132 CPU s | 5 |
-| model_fit (the model's static fits) | 147 s | 69 to 186 s | 3, and 3 more for the model fault |
-| settling | 86 s | 83 to 98 s | 5 |
-| linearity | 6 s | 4 to 6 s | 5 |
-| dac_path | 54 s | 59 s | 1 |
-| comparator | 10 s | 7 to 11 s | 5, and 40 mismatch samples |
-| well_leakage | 4 s | 5 s | 2 |
-| flow (synthesis, placement, routing and the corner reports, on 2 cores) | 131 s | 115 s | 1 |
-| logic (logic bench and reset test) | 24 s | 33 s | 1, and 1 more for the logic fault |
+| conversion (its DC reference sweep, about 5 s, and one whole calibration) | 208 s wall, 196 s for the calibration | 191 to 216 s | 45 (5 corners, and 8 mismatch samples at each) |
+| model (block runs, fits, the comparator scan, a model calibration and a transistor conversion) | | 1953 to 2238 s, of which the scan 1610 to 1692 CPU s | 5 |
+| model_fit (the model's static fits) | 147 s | 61 to 246 s | 3, and 3 more for the model fault |
+| settling (the unit device's sweep and one transient of every case) | 108 s | 107 to 129 s | 5 |
+| linearity | 6 s | 16 to 19 s | 5 |
+| dac_path | 54 s | 92 s | 1 |
+| comparator | 10 s | 8 to 12 s | 5, and 40 mismatch samples |
+| well_leakage | 4 s | 11 to 14 s | 2 |
+| flow (synthesis, placement, routing and the corner reports, on 2 cores) | 131 s | 131 s | 1 |
+| logic (logic bench and reset test) | 24 s | 34 s | 1, and 1 more for the logic fault |
 
-The clean-clone run of `.ci/run` (fresh clone, empty HOME, CI=true) took 50.9 minutes of wall
-time on 8 cores at commit 1f197cd, with the model record's runs of `make model-crossing` waiting at
-the lowest priority beside it. The sign-off of signoff/toltap.toml took 47 minutes of it (41 for
-its benches, 6 for the planted faults), the four drawn blocks' configurations about 3 minutes
-together and the unit tests 1.5 minutes. The run before it, at 0615575, took 47.1 minutes up to a
-planted fault whose patch no longer applied, with the same figures but the power. That is over
-the 35 minutes that the plan allows. signoff starts the five model runs after the 45
-conversions, and their comparator scans (about 1100 CPU s each) set the end of the sign-off. A
-conversion must take at most 2 CPU minutes. Its DC reference costs 1 to 4 s, and the calibration
-took 136 CPU s with the extraction of the four blocks on a shared machine, so the limit is met
-only narrowly, if at all. This run's CPU time was not measured. The earlier runs' 268 to 281 CPU
-minutes would need about 140 minutes on a 2-core machine, past CI's 120-minute limit (see
-doc/design_notes.md).
+The clean-clone run of `.ci/run` (fresh clone, empty HOME, CI=true) took 71.7 minutes of wall
+time on 8 cores at commit a374545, with nothing else running, and 388 minutes of user CPU. The
+sign-off of signoff/toltap.toml took 67.5 minutes of it (57.8 for its benches, 9.7 for the planted
+faults), the four drawn blocks' configurations about 2.5 minutes together and the unit tests 1.8
+minutes. That is over the 35 minutes that the plan allows, and more than the 50.9 minutes of the
+run at 1f197cd, before the attenuator was doubled and the string halved for settling at the
+window's low end. Since then each conversion's calibration takes 196 CPU s at tt instead of about
+125 s, past the 2 CPU minutes that the plan allows, and each corner's comparator scan about
+1650 CPU s instead of 1100 s. The cause of the slower time steps was not traced. signoff starts
+the five model runs after the 45 conversions, and their scans set the end of the sign-off. The
+run's 388 CPU minutes would need about 195 minutes on a 2-core machine, past CI's 120-minute
+limit (see doc/design_notes.md).
 
 `make noise` (five corners, one run each), `make own-points` (eight conversions), `make seeds`
 (34 conversions) and `make model-crossing` (eleven model runs) run outside CI.

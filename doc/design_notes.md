@@ -137,6 +137,13 @@ two codes, and the readout map was fitted again (Readout map over the operating 
 M4's two drawn p-wells now cover 1055 um², for which the kit diode gives 313 fF at 1.5 V, so the
 top level places 186, 50 and 35 fF on tap3, tap2 and tap1 beside Magic's area part.
 
+The doubled attenuator costs CPU time. The clean-clone CI run at a374545 took 71.7 minutes on 8
+cores against 50.9 at 1f197cd, a conversion's calibration 196 CPU s at tt against about 125 s, and
+each corner's comparator scan about 1650 CPU s against 1100 s. The cause of the slower time steps
+was not traced, and the time stays on the pending list (ci_time). In the same run the model
+agreement row reads +2 codes at ff_125C_1v89, at its limit, because the model's c2 lies one code
+above the transistors' and the map weighs c2 by 2.
+
 ### Slope drift with temperature is small
 η changes by 0.01 to 0.04 between the corners, not by the 0.077 that the hand model of the design
 review's second finding predicted, so that finding is not confirmed.
