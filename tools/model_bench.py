@@ -26,7 +26,6 @@ CODES = 256
 LEVELS = (24, 72)
 FIRST_TRIAL = 128
 
-
 # corners of the step window after each strobe, as in benches/step_window.spice
 WINDOW_SPACING_S = 0.25e-9
 

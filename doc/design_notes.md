@@ -111,7 +111,11 @@ the window's low ends. With VT from the unit device at each corner the window st
 (ff_125C_1v89), 149 (fs_125C_1v89), 154 (tt), 162 (ff_n40C_1v71) and 171 (ss_n40C_1v71), so no
 step ended in the lowest 10 to 22 codes of the window at four corners. When hot, those codes are
 where M4 conducts in weak inversion. The bench now sweeps the unit device first and steps from 0
-and from 255 to the lowest code at or above VT + 0.15 V and the code above it. With 4, 6, 10 and
+and from 255 to the lowest code at or above VT + 0.15 V and the code above it. A first cut stepped
+to the low end in the transient's first slot, straight from the operating point at code 0, where
+tap3 sits released near 1.8 V. The reset then pulled it down through M4's coupling to the gate, and
+the case read +0.33 mV instead of −1.21 mV at fs_125C_1v89. Every step now starts from a whole slot
+of the logic's sequence at its starting code. With 4, 6, 10 and
 102 units it read 1.21 mV at fs_125C_1v89 (tap3 after 0 to 149), and in the crossing runs 1.10 mV
 at ff, 125 C and 1.71 V, 1.39 mV at ff with high res and cap and 1.99 mV at ss, 125 C, 1.71 V with
 high res and cap (gate +1.99 mV and tap3 −1.97 mV), against 1 mV.
@@ -299,6 +303,18 @@ With ff transistors at 125 C and high res and cap, settling at the strobe rose f
 M4's kick at release through the tree, and each first-level output now carries 15 to 38 fF of
 metal4 between the string and the tree. The row is met and the layout was kept. Placing the tree
 beside the middle of the string would shorten those outputs and win the margin back.
+
+### Level 72 shorted to a track after the string's rows grew
+With the 5.73 um bars the string's rows moved 2.9 um apart further, and LVS found level 72 on the
+n1 net of row 3. Its metal4 wire left at the height of row 2, which now fell on a metal4 track
+running to the tree. Level 72 now leaves midway between the two tracks below its row. DRC and LVS
+pass (`signoff run signoff/toltap_dac.toml --only drc,lvs`).
+
+### Noise check on the string's old bar
+The noise bench's check that a string segment makes 4kTR of noise kept its own copy of the
+segment, a 2.85 um bar, after the string changed to 5.73 um bars, so its first runs on the new
+string checked a bar that the DAC no longer has. The bench deck now holds the 5.73 um bar, and a
+unit test holds it to the DAC generator's segment.
 
 ### Shared device procs placed into a generated cell
 Moving the comparator's device-placing proc into the shared painting procs, with the parent cell
