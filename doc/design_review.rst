@@ -310,3 +310,9 @@ budget) were then worked through by hand.
      - Steps to the low end at each corner, attenuator doubled and string halved. ss at 125 C
        keeps 1.94 mV, pending.
      - settling bench, crossing runs, doc/attempts/settling_*.md
+   * - 35
+     - No run stepped to the window's low end with tt at 125 C, 1.71 V or ss at 125 C, 1.89 V,
+       where settling misses.
+     - high
+     - Now crossing runs. Six attempts, none meets both slow cases. Pending.
+     - crossing runs

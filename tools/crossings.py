@@ -24,6 +24,9 @@ CASES = (
     ("ff, high res and cap", "ff_125C_1v89_rchigh", None, BENCHES),
     # Slow transistors hot with slow passives, where the gate recovers slowest from M4's kick
     ("ss, 125 C, 1.71 V, high res and cap", "ss_n40C_1v71", "temp=125", ("settling",)),
+    # Typical transistors hot, and slow ones hot at the high supply, which no lock corner holds
+    ("tt, 125 C, 1.71 V", "tt_125C_1v71", None, ("settling",)),
+    ("ss, 125 C, 1.89 V, high res and cap", "ss_125C_1v89_rchigh", None, ("settling",)),
 )
 
 

@@ -86,9 +86,10 @@ VT error holds ±20 mV at the five corners and their samples under the readout m
 margin, and at the eight points of the box between the corners that doc/own_points.csv records
 (within 18.4 mV). The comparator's offset misses ±4 mV at one mismatch sample by up to 0.18 mV. A
 wider input pair meets it but slows the lower crossing, which the map was not fitted for. The
-settling row holds at the five corners, and misses at one crossing run outside them (slow
-transistors at 125 C and 1.71 V with slow passives), where the gate reads 1.94 mV at the
-window's low end (doc/crossings.md, doc/attempts/settling_1.md to _3.md).
+settling row holds at the five corners, and misses at the window's low end in three crossing
+runs outside them, all at 125 C: slow transistors at 1.71 V and at 1.89 V with slow passives
+(1.94 and 1.50 mV), and typical transistors at 1.71 V (1.21 mV). The gate is the part that misses
+(doc/crossings.md, doc/attempts/settling_1.md to _6.md).
 
 ## Readout map
 

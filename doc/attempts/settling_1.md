@@ -45,3 +45,27 @@ stiffer gate takes that help away. tap3's own time constant at the window's low 
 at ss and 125 C (0.91 pF against 14.4 uS in an AC run of the extracted attenuator and comparator),
 is what remains. Of that 0.91 pF the comparator's input pair holds 0.19 pF, M4's p-well 0.19 pF
 and the drawn wiring between gate and tap3 0.06 pF.
+
+## Figures at the cases added later
+
+The same design was drawn on a copy of the project at 72ea419 with the crossing cases that typical
+transistors at 125 C and 1.71 V, and ss transistors at 125 C and 1.89 V with high res and cap,
+added: tools/size_attenuator.py's netlist of 4, 6, 10 and 102 units with the 12 um switch, the top
+level's p-well remainders of that attenuator (115, 31 and 23 fF), and the drawn string of 5.73 um
+bars, which has this attempt's resistance. `signoff sim tools/crossings.toml settling --samples 0`
+at the ten cases gave, in mV against 1 mV:
+
+| Case | Drawn design (attempt 2) | This attempt, drawn | Gate | tap3 |
+|---|---|---|---|---|
+| tt_027C_1v80 | 0.238 | 0.096 | +0.071 | −0.096 |
+| ss_n40C_1v71 | 0.514 | 0.019 | +0.019 | +0.005 |
+| ff_125C_1v89 | 0.627 | 1.006 | +0.292 | −1.006 |
+| fs_125C_1v89 | 0.905 | 1.404 | +0.398 | −1.404 |
+| ff_n40C_1v71 | 0.109 | 0.005 | +0.005 | +0.002 |
+| ff, 125 C, 1.71 V | 0.716 | 1.166 | +0.345 | −1.166 |
+| ff, 125 C, 1.89 V, high res and cap | 0.930 | 0.826 | +0.379 | −0.826 |
+| ss, 125 C, 1.71 V, high res and cap | 1.945 | 2.205 | +0.841 | −2.205 |
+| tt, 125 C, 1.71 V | 1.208 | 1.771 | +0.573 | −1.771 |
+| ss, 125 C, 1.89 V, high res and cap | 1.502 | 1.932 | +0.692 | −1.932 |
+
+The drawn figures repeat this attempt's: tap3 misses hot, at both added cases too.

@@ -40,3 +40,27 @@ Largest gate or tap3 error 200 ns after release, in mV, against 1 mV.
 Missed at ss, 125 C, 1.71 V with high res and cap, by 0.59 mV, and the margin at fs_125C_1v89
 shrank to 0.04 mV, because the faster gate again gives tap3 less help at the end of its rise. Even
 with the gate settled, tap3 there reads −1.37 mV. It was not built.
+
+## Figures at the cases added later
+
+The runs of the drawn design (attempt 2) at the hot cases, `signoff sim tools/crossings.toml
+settling --samples 0` on 72ea419 with the crossing cases of typical transistors at 125 C and
+1.71 V and of ss transistors at 125 C and 1.89 V with high res and cap, were copied, and every
+switch of levels 2 to 4 of the extracted DAC took m = 2, with the string as drawn. The bench's deck,
+cut after its first eight slots (the steps from 0 and 255 to the window's low end and the code
+above), ran again in ngspice in each copy, with its figures read by tools/settling.py. On the drawn
+design the cut deck gives the whole deck's figures at these seven cases. In mV against 1 mV:
+
+| Case | Drawn design (attempt 2) | This attempt | Gate | tap3 |
+|---|---|---|---|---|
+| fs_125C_1v89 | 0.905 | 0.944 | +0.681 | −0.944 |
+| ff_125C_1v89 | 0.627 | 0.641 | +0.513 | −0.641 |
+| ff, 125 C, 1.71 V | 0.716 | 0.694 | +0.597 | −0.694 |
+| ff, 125 C, 1.89 V, high res and cap | 0.930 | 0.903 | +0.903 | −0.605 |
+| ss, 125 C, 1.71 V, high res and cap | 1.945 | 1.643 | +1.643 | −1.290 |
+| tt, 125 C, 1.71 V | 1.208 | 1.033 | +1.033 | −1.024 |
+| ss, 125 C, 1.89 V, high res and cap | 1.502 | 1.330 | +1.330 | −1.229 |
+
+Both added cases miss, by 0.03 and 0.33 mV. These copies start from the drawn string, where the
+figures above started from a netlist with doubled 2.85 um bars, so the case at 125 C and 1.71 V
+reads 1.643 here against 1.586 mV above.
