@@ -50,7 +50,7 @@ and the drawn wiring between gate and tap3 0.06 pF.
 
 The same design was drawn on a copy of the project at 72ea419 with the crossing cases that typical
 transistors at 125 C and 1.71 V, and ss transistors at 125 C and 1.89 V with high res and cap,
-added: tools/size_attenuator.py's netlist of 4, 6, 10 and 102 units with the 12 um switch, the top
+added: the attenuator netlist of a13ccb6 (4, 6, 10 and 102 units with the 12 um switch), the top
 level's p-well remainders of that attenuator (115, 31 and 23 fF), and the drawn string of 5.73 um
 bars, which has this attempt's resistance. `signoff sim tools/crossings.toml settling --samples 0`
 at the ten cases gave, in mV against 1 mV:
