@@ -88,8 +88,9 @@ margin, and at the eight points of the box between the corners that doc/own_poin
 wider input pair meets it but slows the lower crossing, which the map was not fitted for. The
 settling row holds at the five corners, and misses at the window's low end in three crossing
 runs outside them, all at 125 C: slow transistors at 1.71 V and at 1.89 V with slow passives
-(1.94 and 1.50 mV), and typical transistors at 1.71 V (1.21 mV). The gate is the part that misses
-(doc/crossings.md, doc/attempts/settling_1.md to _6.md).
+(1.94 and 1.50 mV), and typical transistors at 1.71 V (1.21 mV), extracted, in the crossing runs of
+2e6d48e and 72ea419. The gate is the part that misses (doc/crossings.md,
+doc/attempts/settling_1.md to _6.md).
 
 ## Readout map
 

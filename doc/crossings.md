@@ -71,7 +71,8 @@ attenuator of 8, 12, 20 and 204 units with its 24 um reset switch, the comparato
 W = 10 um, and the string of 5.73 um bars of 1 um body. The dac_path, settling and linearity rows
 come from `python3 -m tools.crossings --bench settling`, `--bench dac_path` and `--bench
 linearity`, run on the design of 2e6d48e. The settling rows of the last two cases come from
-`python3 -m tools.crossings --bench settling --case 7 --case 8`, run on the same design at 72ea419. The comparator rows come from an earlier run,
+`python3 -m tools.crossings --bench settling --case 7 --case 8`, run on the same design at
+72ea419. The comparator rows come from an earlier run,
 `python3 -m tools.crossings --jobs 2 --bench comparator --bench settling --bench dac_path`, and
 still hold, because the comparator bench simulates the comparator alone. The settling figures
 name the window's low end, the lowest code at or above VT + 0.15 V with VT the unit device's

@@ -188,7 +188,7 @@ nothing. The VT error meets ±10 mV at tt and ss, and the nonlinearity meets 0.5
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
 | Top-tap nonlinearity | ≤ 1% | 3.00% at ss (4.04% tt, 5.39% ff, 5.36% fs, 3.07% ff cold) | tap3 solves F(x − t3) = k·F(x) with every body on its source, so only η and n·UT move the knee at the low end of the window, and no W, L or split of the chain does. Three attempts are recorded in doc/attempts/ |
-| Settling at the window's low end in three crossing runs outside the lock corners: ss at 125 C and 1.71 V and at 125 C and 1.89 V, both with high res and cap, and tt at 125 C and 1.71 V | ≤ 1 mV | 1.94, 1.50 and 1.21 mV as built (the gate). 1.29, 1.23 and 0.84 mV with one and a half times the attenuator's units, a second bar in every string segment and tree switches twice as wide, not built | At the window's low end M4 conducts in weak inversion, and its depletion capacitance, with the body on tap3, ties the gate to tap3. With the gate held, tap3 settles with about 51 ns when slow and hot, so a stiffer gate path leaves tap3 1.4 to 1.5 mV low, and a softer one leaves the gate high. Six attempts are recorded in doc/attempts/ |
+| Settling at the window's low end in three crossing runs outside the lock corners: ss at 125 C and 1.71 V and at 125 C and 1.89 V, both with high res and cap, and tt at 125 C and 1.71 V | ≤ 1 mV | 1.94, 1.50 and 1.21 mV as built (the gate, extracted, crossing runs). 1.29, 1.23 and 0.84 mV with one and a half times the attenuator's units, drawn and extracted, and a second bar in every string segment and tree switches twice as wide, edited into the extracted DAC, not built | At the window's low end M4 conducts in weak inversion, and its depletion capacitance, with the body on tap3, ties the gate to tap3. With the gate held, tap3 settles with about 51 ns when slow and hot, so a stiffer gate path leaves tap3 1.4 to 1.5 mV low, and a softer one leaves the gate high. Six attempts are recorded in doc/attempts/ |
 | Comparator offset, 8 samples | ±4 mV | −4.18 mV at ff and fs, sample 8 (every other sample within −0.8 to +1.7 mV) | A pair of W 15 um meets it (−2.45 mV worst) but its 73 fF on tap3 slows the lower crossing, and the readout map was fitted without it. The VT error under mismatch includes this offset. Three attempts are recorded in doc/attempts/ |
 
 ### Plots

@@ -133,14 +133,17 @@ the reset switch are now doubled, and the string is one 5.73 um bar of 1 um body
 half its resistance, against the doubled kick (doc/attempts/settling_2.md). That meets the row at
 the five lock corners (0.91 mV worst, at fs_125C_1v89) and at the crossing cases that are cold or
 fast, but not at the window's low end at 125 C with ss transistors and high res and cap, or with
-tt transistors at 1.71 V (Toltap crossing runs). There M4's depletion
-capacitance, with its body on tap3, ties the gate to tap3 (1.20 pF against the gate's 1.92 pF at
-ss, 125 C and 1.89 V). With the gate held, tap3 settles with about 51 ns (1.47 pF against
-28.7 uS), so a stiffer gate path leaves tap3 1.4 to 1.5 mV low, and a softer one leaves the gate
-high. No change of the string, the tree or the unit counts meets the row at both slow cases
-(doc/attempts/settling_3.md to _6.md). The cost is 44 uW of string instead of 22 uW, an attenuator of
-5312 um² instead of 3570 um² and a DAC of 38656 um² instead of 32733 um². c1 moved down by one or
-two codes, and the readout map was fitted again (Readout map over the operating box).
+tt transistors at 1.71 V (Toltap crossing runs). The cost is 44 uW of string instead of 22 uW,
+an attenuator of 5312 um² instead of 3570 um² and a DAC of 38656 um² instead of 32733 um². c1
+moved down by one or two codes, and the readout map was fitted again (Readout map over the
+operating box).
+
+At the window's low end when hot, M4's depletion capacitance, with its body on tap3, ties the gate
+to tap3. An AC run of the extracted sensor at code 145 with ss transistors at 125 C, 1.89 V and
+high res and cap gives 1.20 pF between them against the gate's 1.92 pF, and with the gate held,
+1.47 pF against 28.7 uS on tap3 (51 ns). A stiffer gate path therefore leaves tap3 1.4 to 1.5 mV
+low, and a softer one leaves the gate high. No change of the string, the tree or the unit counts
+meets the row at both slow cases, so they stay pending (doc/attempts/settling_3.md to _6.md).
 
 M4's two drawn p-wells now cover 1055 um², for which the kit diode gives 313 fF at 1.5 V, so the
 top level places 186, 50 and 35 fF on tap3, tap2 and tap1 beside Magic's area part.
