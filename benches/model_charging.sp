@@ -17,6 +17,10 @@ Xtop vdd 0 vref code0 code1 code2 code3 code4 code5 code6 code7 tap_rst strobe l
 * tap3 0.3 mV higher at the strobe at ff.
 .option xmu=0.4
 
+* Factor with KLU, as the conversion does, which gives the same figures as Sparse in about a third
+* less time.
+.option klu
+
 .control
 set num_threads=1
 set wr_vecnames

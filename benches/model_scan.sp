@@ -18,6 +18,10 @@ Xtop vdd 0 vref code0 code1 code2 code3 code4 code5 code6 code7 tap_rst strobe l
 
 .option xmu=0.4
 
+* Factor with KLU, as the conversion does, which gives the same figures as Sparse in about a third
+* less time.
+.option klu
+
 .control
 set num_threads=1
 save v(cmp) v(tap3) v(xtop.level)

@@ -16,6 +16,10 @@ Xtop vdd 0 vref code0 code1 code2 code3 code4 code5 code6 code7 tap_rst strobe l
 
 .option xmu=0.4
 
+* Factor with KLU, as the conversion does, which gives the same figures as Sparse in about a third
+* less time.
+.option klu
+
 * Keep the conversion's largest step of 5 ns, which a late start time would otherwise shrink.
 .control
 set num_threads=1

@@ -170,3 +170,113 @@ def test_window_corners(tmp_path):
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     scan.write_window(path, [250e-9], None)
     assert "Vwindow" not in path.read_text()
+
+
+class FakeComparator:
+    """Stands in for ngspice behind the scan's runner: tap3 steps by 1 mV a slot from 110 mV against
+    a 112.5 mV level, and the comparator trips at a known input, moved by a forced decision before."""
+
+    TRIPS_MV = {"c1": 0.8, "c1p1": -0.3}
+    AFTER_MV = {"high": 0.12, "low": -0.05}
+    LEVEL_V = 0.1125
+
+    def __init__(self, slots, c1):
+        self.slot = {"c1": slots.index(c1), "c1p1": slots.index(c1 + 1)}
+
+    def tap(self, slot):
+        return 0.110 + 0.001 * slot
+
+    def task(self, folder):
+        label, _, part = folder.name[len("scan_"):].partition("_")
+        return label, part
+
+    def save_state(self, runner, name, sources, state, window, force, stop, start=0.0):
+        runner.runs += 1
+        names = ["time", "v(cmp)", "v(tap3)", "v(xtop.level)"]
+        if name == "scan_prefix":
+            times = np.arange(0.0, stop + 0.5e-9, 1e-9)
+            taps = [self.tap(int(time // scan.SLOT_S)) for time in times]
+            return names, np.array([[time, 0.0, tap, self.LEVEL_V] for time, tap in zip(times, taps)])
+        label, _ = self.task(runner.folder)
+        before = self.tap(self.slot[label] - 1)
+        decision = VDD if (before + force - self.LEVEL_V) > 0 else 0.0
+        return names, np.array([[start, 0.0, before, self.LEVEL_V], [stop, decision, before, self.LEVEL_V]])
+
+    def points(self, runner, name, sources, state, window, start, probes, step, low=0.0, high=0.0, halvings=0):
+        runner.runs += 1
+        label, part = self.task(runner.folder)
+        tap = self.tap(self.slot[label])
+        trip_mv = self.TRIPS_MV[label] + self.AFTER_MV.get(part.replace("after_", ""), 0.0)
+
+        def decide(probe, at):
+            input_mv = (tap + probe - self.LEVEL_V) * 1e3
+            return {"step": at, "probe": probe, "tap": tap, "level": self.LEVEL_V, "input_mv": input_mv,
+                    "high": input_mv > trip_mv}
+
+        found = [decide(probe, step) for probe in probes]
+        for _ in range(halvings):
+            middle = decide((low + high) / 2, scan.COARSE_S)
+            found.append(middle)
+            low, high = (low, middle["probe"]) if middle["high"] else (middle["probe"], high)
+        return found
+
+
+def run_fake_scan(tmp_path, monkeypatch, workers):
+    slots = [255, 0, 128, 64, 96, 112, 104, 108, 110, 109]
+    fake = FakeComparator(slots, 109)
+    monkeypatch.setattr(scan.Runner, "save_state", lambda runner, *args, **kw: fake.save_state(runner, *args, **kw))
+    monkeypatch.setattr(scan.Runner, "points", lambda runner, *args, **kw: fake.points(runner, *args, **kw))
+    folder = tmp_path / f"workers_{workers}"
+    folder.mkdir()
+    return folder, scan.comparator_scan(folder, [], slots, 109, VDD, window_s=0.25e-9, workers=workers)
+
+
+@pytest.mark.parametrize("workers", [1, 4])
+def test_scan_known_answer(tmp_path, monkeypatch, workers):
+    print(f"scanning a comparator of known trip points with {workers} runs at once")
+    folder, figures = run_fake_scan(tmp_path, monkeypatch, workers)
+    assert figures["scan_disorder"] == 0
+    assert figures["trip_c1_mv"] == pytest.approx(0.8, abs=0.04)
+    assert figures["scan_c1_trip_mv"] == pytest.approx(0.8, abs=0.26)
+    assert figures["scan_c1p1_trip_mv"] == pytest.approx(-0.3, abs=0.26)
+    assert figures["scan_c1_after_high_mv"] - figures["scan_c1_after_low_mv"] == pytest.approx(0.17, abs=0.07)
+    assert figures["trip_history_mv"] == pytest.approx(0.17, abs=0.07)
+    assert figures["scan_c1_after_high_mv"] == pytest.approx(0.92, abs=0.07)
+    assert figures["scan_c1p1_after_low_mv"] == pytest.approx(-0.35, abs=0.07)
+    assert figures["scan_c1_replay_mv"] == 0.0
+    assert figures["scan_runs"] == 14
+    print("each run of the trials in a folder of its own, the trip refined at c1 alone")
+    for label in ("c1", "c1p1"):
+        for part in ("coarse", "fine", "after_high", "after_low"):
+            assert (folder / f"scan_{label}_{part}" / f"scan_{label}_state.spice").is_file()
+    assert (folder / "scan_c1_trip").is_dir()
+    assert not (folder / "scan_c1p1_trip").exists()
+    rows = (folder / "scan_points.txt").read_text().splitlines()
+    assert rows[0] == "trial step probe_mv input_mv high"
+    assert [row.split()[0] for row in rows[1:]] == ["c1"] * 21 + ["c1p1"] * 21
+
+
+def test_scan_same_at_any_number_of_runs(tmp_path, monkeypatch):
+    print("the same figures and points one run at a time and four at once")
+    serial_folder, serial = run_fake_scan(tmp_path, monkeypatch, 1)
+    parallel_folder, parallel = run_fake_scan(tmp_path, monkeypatch, 4)
+    for figures in (serial, parallel):
+        figures.pop("scan_cpu_s")
+    assert serial == parallel
+    assert (serial_folder / "scan_points.txt").read_text() == (parallel_folder / "scan_points.txt").read_text()
+
+
+def test_scan_fails_when_a_run_fails(tmp_path, monkeypatch):
+    print("a failed run of one trial fails the scan")
+    slots = [255, 0, 128, 64, 96, 112, 104, 108, 110, 109]
+    fake = FakeComparator(slots, 109)
+
+    def failing_points(runner, *args, **kw):
+        if runner.folder.name == "scan_c1p1_fine":
+            raise scan.BenchError("scan_c1p1_5e-10.sp failed")
+        return fake.points(runner, *args, **kw)
+
+    monkeypatch.setattr(scan.Runner, "save_state", lambda runner, *args, **kw: fake.save_state(runner, *args, **kw))
+    monkeypatch.setattr(scan.Runner, "points", failing_points)
+    with pytest.raises(scan.BenchError, match="c1p1"):
+        scan.comparator_scan(tmp_path, [], slots, 109, VDD, window_s=0.25e-9)

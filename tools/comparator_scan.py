@@ -2,6 +2,7 @@
 
 import re
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +31,11 @@ TRIP_HALVINGS = 3
 READ_S = STROBE_S + EDGE_S / 2 - 0.5e-9
 DECIDE_S = 262e-9
 REPLAY_TOLERANCE_V = 0.1e-3
+
+# Runs of one scan at once after the continuous run, each single-threaded in a folder of its own:
+# the coarse and fine scans of both trials, then the c1 trip and the forced trials as each
+# trial's coarse scan ends.
+SCAN_WORKERS = 4
 
 
 class ScanError(BenchError):
@@ -155,25 +161,19 @@ def write_window(path, strobes, spacing):
 
 
 class Runner:
-    """Runs the scan's decks in one folder and counts their CPU time."""
+    """Runs the scan's decks in one folder of its own and counts them."""
 
     def __init__(self, folder, includes, vdd):
         self.folder = Path(folder)
         self.includes = includes
         self.vdd = vdd
-        self.cpu_s = 0.0
         self.runs = 0
 
     def run(self, template, name, replace):
         deck = self.folder / f"{name}.sp"
         write_deck(ROOT / template, deck, self.includes, replace)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            run_spice(deck, self.folder)
-        finally:
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            self.cpu_s += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-            self.runs += 1
+        self.runs += 1
+        run_spice(deck, self.folder)
 
     def save_state(self, name, sources, state, window, force, stop, start=0.0):
         """Run from a saved state, or from the preamble, and return the raw file's contents."""
@@ -237,14 +237,60 @@ def input_at(names, values, time):
     return (state["v(tap3)"] - state["v(xtop.level)"]) * 1e3, state
 
 
-def comparator_scan(folder, includes, slots, c1, vdd, window_s=None):
+def write_files(folder, files):
+    """A task's own folder, with the include files that its decks read."""
+    folder.mkdir(exist_ok=True)
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    return folder
+
+
+def scan_trial(runner, label, files, natural_mv, step):
+    """Decisions of one trial at one step, over the scan's inputs about the natural one. The
+    coarse scan starts with the natural input itself, which replays the continuous run."""
+    probes = [(value - natural_mv) * 1e-3 for value in SCAN_MV[step]]
+    if step == COARSE_S:
+        probes.insert(0, 0.0)
+    progress(f"scan: {label} trial, {len(probes)} points at a {step * 1e9:g} ns step")
+    return runner.points(f"scan_{label}_{step:.0e}", files["sources"], files["state"], files[step], 0.0, probes,
+                         step)
+
+
+def refine_trip(runner, files, coarse, trip):
+    """Trip point of the c1 trial, bisected between the coarse decisions either side of the turn."""
+    low = max(point["probe"] for point in coarse if not point["high"] and point["input_mv"] < trip)
+    high = min(point["probe"] for point in coarse if point["high"] and point["input_mv"] > trip)
+    refined = runner.points("scan_c1_trip", files["sources"], files["state"], files[COARSE_S], 0.0, [], COARSE_S,
+                            low, high, TRIP_HALVINGS)
+    return trip_point(coarse + refined)
+
+
+def forced_trip(runner, label, files, high, natural_before_mv, natural_mv, trip):
+    """Trip point of a trial after the trial before it was forced high or low, to the same
+    input either side."""
+    way = "high" if high else "low"
+    progress(f"scan: {label} trial after a forced {way} decision")
+    force = (1 if high else -1) * FORCE_V - natural_before_mv * 1e-3
+    names, values = runner.save_state(f"scan_{label}_after_{way}_state", files["sources_before"],
+                                      files["state_before"], files[COARSE_S], force, SLOT_S, SLOT_S - EDGE_S)
+    check_forced(names, values, high, runner.vdd, f"{label} before")
+    forced_state = f"scan_{label}_after_{way}.spice"
+    write_state(runner.folder / forced_state, state_at(names, values, SLOT_S))
+    return history_trip(runner, f"scan_{label}_after_{way}", files["sources"], forced_state, files[COARSE_S],
+                        force, natural_mv, trip)
+
+
+def comparator_scan(folder, includes, slots, c1, vdd, window_s=None, workers=SCAN_WORKERS):
     """Decisions of the comparator in place at the c1 and c1 + 1 trials, each after its own
     preceding trial, and their dependence on that trial's decision. window_s, when given, holds
     the coarse step to that spacing for WINDOW_S after each strobe and the fine step to a tenth
-    of it."""
+    of it. After one continuous run of the search, the runs of each trial start from its saved
+    state, and up to workers of them run at once, each in a folder of its own."""
     folder = Path(folder)
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     runner = Runner(folder, includes, vdd)
     write_probe_top(folder / "toltap_probe.spice")
+    probe_top = (folder / "toltap_probe.spice").read_text()
     write_sequence(folder / "scan_sequence.spice", slots, vdd)
     sequence_text = (folder / "scan_sequence.spice").read_text()
     (folder / "scan_nothing.spice").write_text("* no saved state\n")
@@ -252,9 +298,11 @@ def comparator_scan(folder, includes, slots, c1, vdd, window_s=None):
     if min(trials.values()) <= len(PREAMBLE):
         raise ScanError("a scanned trial has no trial of the search before it")
     spacing = {COARSE_S: window_s, FINE_S: None if window_s is None else window_s / FINE_FACTOR}
+    windows = {}
     for step, value in spacing.items():
-        write_window(folder / f"scan_window_{step:.0e}.spice", [STROBE_S], value)
-    coarse_window = f"scan_window_{COARSE_S:.0e}.spice"
+        path = folder / f"scan_window_{step:.0e}.spice"
+        write_window(path, [STROBE_S], value)
+        windows[step] = path.read_text()
     strobes = [slot * SLOT_S + STROBE_S for slot in range(len(PREAMBLE), len(slots))]
     write_window(folder / "scan_window_prefix.spice", strobes, window_s)
 
@@ -264,82 +312,89 @@ def comparator_scan(folder, includes, slots, c1, vdd, window_s=None):
     names, values = runner.save_state("scan_prefix", "scan_sequence.spice", "scan_nothing.spice",
                                       "scan_window_prefix.spice", 0.0, last * SLOT_S + DECIDE_S + EDGE_S)
 
+    # the saved states at the start of each trial and of the one before, and the inputs read there
+    files, natural, reference, natural_before = {}, {}, {}, {}
+    for label, slot in trials.items():
+        start = slot * SLOT_S
+        before = start - SLOT_S
+        natural[label], reference[label] = input_at(names, values, start + READ_S)
+        natural_before[label], _ = input_at(names, values, before + READ_S)
+        write_state(folder / f"scan_{label}_state.spice", state_at(names, values, start))
+        write_state(folder / f"scan_{label}_before_state.spice", state_at(names, values, before))
+        files[label] = {
+            "toltap_probe.spice": probe_top,
+            f"scan_{label}_sources.spice": shift_sources(sequence_text, start),
+            f"scan_{label}_state.spice": (folder / f"scan_{label}_state.spice").read_text(),
+            f"scan_{label}_before_sources.spice": shift_sources(sequence_text, before),
+            f"scan_{label}_before_state.spice": (folder / f"scan_{label}_before_state.spice").read_text(),
+            f"scan_window_{COARSE_S:.0e}.spice": windows[COARSE_S],
+            f"scan_window_{FINE_S:.0e}.spice": windows[FINE_S],
+        }
+    names_of = {label: {"sources": f"scan_{label}_sources.spice", "state": f"scan_{label}_state.spice",
+                        "sources_before": f"scan_{label}_before_sources.spice",
+                        "state_before": f"scan_{label}_before_state.spice",
+                        COARSE_S: f"scan_window_{COARSE_S:.0e}.spice", FINE_S: f"scan_window_{FINE_S:.0e}.spice"}
+                for label in trials}
+    runners = []
+
+    def task_runner(label, part):
+        task = Runner(write_files(folder / f"scan_{label}_{part}", files[label]), includes, vdd)
+        runners.append(task)
+        return task
+
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
+        scans = {(label, step): pool.submit(scan_trial, task_runner(label, part), label, names_of[label],
+                                            natural[label], step)
+                 for step, part in ((COARSE_S, "coarse"), (FINE_S, "fine")) for label in trials}
+        later = {}
+        for label in trials:
+            coarse = scans[label, COARSE_S].result()
+            trip = trip_point(coarse)
+            if label == "c1":
+                later[label, "trip"] = pool.submit(refine_trip, task_runner(label, "trip"), names_of[label], coarse,
+                                                   trip)
+            for high in (True, False):
+                way = "high" if high else "low"
+                later[label, way] = pool.submit(forced_trip, task_runner(label, f"after_{way}"), label,
+                                                names_of[label], high, natural_before[label], natural[label], trip)
+        results = {key: future.result() for key, future in {**scans, **later}.items()}
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    pool.shutdown(wait=True)
+
     figures = {}
     disorder_count = 0
     history = {}
     table = ["trial step probe_mv input_mv high"]
-    for label, slot in trials.items():
-        start = slot * SLOT_S
-        before = start - SLOT_S
-        natural_mv, reference = input_at(names, values, start + READ_S)
-        natural_before_mv, _ = input_at(names, values, before + READ_S)
-
-        # save the states at the start of the trial and of the one before
-        sources = f"scan_{label}_sources.spice"
-        (folder / sources).write_text(shift_sources(sequence_text, start))
-        state = f"scan_{label}_state.spice"
-        write_state(folder / state, state_at(names, values, start))
-        sources_before = f"scan_{label}_before_sources.spice"
-        (folder / sources_before).write_text(shift_sources(sequence_text, before))
-        state_before = f"scan_{label}_before_state.spice"
-        write_state(folder / state_before, state_at(names, values, before))
-
-        # scan both steps after the real preceding trial
-        points = []
-        for step in (COARSE_S, FINE_S):
-            probes = [(value - natural_mv) * 1e-3 for value in SCAN_MV[step]]
-            if step == COARSE_S:
-                probes.insert(0, 0.0)
-            progress(f"scan: {label} trial, {len(probes)} points at a {step * 1e9:g} ns step")
-            points += runner.points(f"scan_{label}_{step:.0e}", sources, state, f"scan_window_{step:.0e}.spice",
-                                    0.0, probes, step)
+    for label in trials:
+        points = results[label, COARSE_S] + results[label, FINE_S]
         replay = [point for point in points if point["step"] == COARSE_S and point["probe"] == 0.0][0]
-        offset_mv = (replay["tap"] - reference["v(tap3)"]) * 1e3
+        offset_mv = (replay["tap"] - reference[label]["v(tap3)"]) * 1e3
         if abs(offset_mv) > REPLAY_TOLERANCE_V * 1e3:
             raise ScanError(f"{label}: tap3 started from the saved state reads {offset_mv:+.3f} mV off the "
                             "continuous run")
         count = trial_disorder(points)
         disorder_count += count
-        coarse = [point for point in points if point["step"] == COARSE_S]
-        trip = trip_point(coarse)
         figures[f"scan_{label}_disorder"] = count
-        figures[f"scan_{label}_trip_mv"] = trip
-        figures[f"scan_{label}_trip_fine_mv"] = trip_point([point for point in points if point["step"] == FINE_S])
+        figures[f"scan_{label}_trip_mv"] = trip_point(results[label, COARSE_S])
+        figures[f"scan_{label}_trip_fine_mv"] = trip_point(results[label, FINE_S])
         figures[f"scan_{label}_replay_mv"] = offset_mv
         table += [f"{label} {point['step']:.3g} {point['probe'] * 1e3:+.4f} {point['input_mv']:+.4f} "
                   f"{int(point['high'])}" for point in points]
-
-        # refine the turn at the c1 trial
         if label == "c1":
-            low = max(point["probe"] for point in coarse if not point["high"] and point["input_mv"] < trip)
-            high = min(point["probe"] for point in coarse if point["high"] and point["input_mv"] > trip)
-            refined = runner.points("scan_c1_trip", sources, state, coarse_window, 0.0, [], COARSE_S, low, high,
-                                    TRIP_HALVINGS)
-            figures["trip_c1_mv"] = trip_point(coarse + refined)
-
-        # force the preceding trial each way, to the same input either side, and find the trip after it
-        trips = {}
-        for high, sign in ((True, 1), (False, -1)):
-            way = "high" if high else "low"
-            progress(f"scan: {label} trial after a forced {way} decision")
-            force = sign * FORCE_V - natural_before_mv * 1e-3
-            forced_names, forced_values = runner.save_state(
-                f"scan_{label}_after_{way}_state", sources_before, state_before, coarse_window, force, SLOT_S,
-                SLOT_S - EDGE_S)
-            check_forced(forced_names, forced_values, high, vdd, f"{label} before")
-            forced_state = f"scan_{label}_after_{way}.spice"
-            write_state(folder / forced_state, state_at(forced_names, forced_values, SLOT_S))
-            trips[way] = history_trip(runner, f"scan_{label}_after_{way}", sources, forced_state, coarse_window,
-                                      force, natural_mv, trip)
-        history[label] = trips["high"] - trips["low"]
-        figures[f"scan_{label}_after_high_mv"] = trips["high"]
-        figures[f"scan_{label}_after_low_mv"] = trips["low"]
+            figures["trip_c1_mv"] = results[label, "trip"]
+        history[label] = results[label, "high"] - results[label, "low"]
+        figures[f"scan_{label}_after_high_mv"] = results[label, "high"]
+        figures[f"scan_{label}_after_low_mv"] = results[label, "low"]
 
     (folder / "scan_points.txt").write_text("\n".join(table) + "\n")
+    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["scan_disorder"] = disorder_count
     figures["trip_history_mv"] = worst(history.values())
-    figures["scan_cpu_s"] = runner.cpu_s
-    figures["scan_runs"] = runner.runs
+    figures["scan_cpu_s"] = (cpu_after.ru_utime + cpu_after.ru_stime - cpu_before.ru_utime - cpu_before.ru_stime)
+    figures["scan_runs"] = runner.runs + sum(task.runs for task in runners)
     return figures
 
 

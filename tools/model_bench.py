@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +29,9 @@ FIRST_TRIAL = 128
 
 # corners of the step window after each strobe, as in benches/step_window.spice
 WINDOW_SPACING_S = 0.25e-9
+
+# Folder of the transfer sweep, which runs beside the conversion
+TRANSFER_FOLDER = "transfer"
 
 # Wall time of one calibration of the model
 LOGIC_LIMIT_S = 300
@@ -171,8 +175,17 @@ def model_strobe(params, slots, slot):
     return model.tap_at(gate, slots[slot], RELEASE_S, STROBE_S, params)
 
 
-def fit_static(corner, includes, top):
-    """Unit device, string levels and chain ratio, and the model's slope over the window."""
+def run_transfer(folder, top):
+    """Top tap against the forced gate on the top level, swept in a folder of its own."""
+    folder.mkdir(exist_ok=True)
+    write_deck(ROOT / "benches/model_transfer.sp", folder / "transfer.sp", top)
+    run_spice(folder / "transfer.sp", folder)
+    return read_wrdata(folder / "transfer_sweep.txt")
+
+
+def fit_static(corner, includes, top, transfer=None):
+    """Unit device, string levels and chain ratio, and the model's slope over the window. The
+    transfer sweep is run here unless its table is given."""
     folder = corner["folder"]
 
     # fit the unit device
@@ -186,9 +199,8 @@ def fit_static(corner, includes, top):
     gate_level, levels = string_levels(folder)
 
     # fit k on the top level
-    write_deck(ROOT / "benches/model_transfer.sp", folder / "transfer.sp", top)
-    run_spice(folder / "transfer.sp", folder)
-    transfer = read_wrdata(folder / "transfer_sweep.txt")
+    if transfer is None:
+        transfer = run_transfer(folder / TRANSFER_FOLDER, top)
     k = model.fit_chain_ratio(column(transfer, "v-sweep"), column(transfer, "v(tap3)"), device, levels[72])
     eta = model.model_eta(k, device, window_threshold + WINDOW_OFFSET_V, corner["vref"])
     return {"device": device, "window_threshold": window_threshold, "gate_level": gate_level,
@@ -219,12 +231,17 @@ def agreement_bench(corner):
     """Static fits, a transistor conversion, the charging and trip runs, and the model's calibration."""
     folder = corner["folder"]
     includes, top = corner_includes(corner)
-    fit = fit_static(corner, includes, top)
+
+    # convert on transistors, with the transfer sweep run beside the conversion
+    pool = ThreadPoolExecutor(max_workers=1)
+    try:
+        transfer = pool.submit(run_transfer, folder / TRANSFER_FOLDER, top)
+        transistor = convert(folder, includes, corner["vdd"], corner["vref"], read_map(KNEE_FILE))
+        fit = fit_static(corner, includes, top, transfer.result())
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
     device = fit["device"]
     gate_level, levels, k = fit["gate_level"], fit["levels"], fit["k"]
-
-    # convert on transistors
-    transistor = convert(folder, includes, corner["vdd"], corner["vref"], read_map(KNEE_FILE))
 
     # fit C and the start value on the bracketing codes
     c1 = int(transistor["c1"])
