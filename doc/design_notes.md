@@ -624,6 +624,22 @@ together with an 11-step crossing record on 8 cores went past signoff's 30-minut
 at three corners, and those rows read as not measured. The bench now has 45 minutes. In the
 clean-clone CI run each model run took 15 to 17 minutes of wall time.
 
+### Model bench past 45 minutes on a slower machine
+The clean-clone CI run at 262e64b failed: the model bench had not finished after its 45 minutes
+at any corner. That machine ran the conversion in 382 s inside CI against 191 to 216 s at
+a374545, and the c1 trial's scan at the fine step alone took 12.5 minutes at tt. Under the kit's
+HSPICE compatibility mode, which signoff sets, one coarse point of the scan took 21 s of analysis
+against 13 s in ngspice's own mode, at the same tap3 within 1 nV, because the device loads take
+twice as long. The scan's decks, the charging run and the transfer sweep now factor with KLU as the
+conversion does (one point 27 s to 18 s, tap3 within 6 nV). After the continuous run of the
+search, the scan's runs go four at a time, each single-threaded in a folder of its own: the coarse
+and fine scans of both trials, then the c1 trip and the forced trials as each coarse scan ends.
+The transfer sweep runs in a folder of its own beside the conversion. In `signoff sim` on an
+otherwise idle machine, the model bench at tt and ss_n40C_1v71 together took 17.5 minutes of wall
+time (before the transfer sweep moved beside the conversion), and at ff_125C_1v89 alone 14.6
+minutes (33 CPU minutes), each with the codes, tap3 at both strobes, eta and trip history that
+the datasheet gives at that corner.
+
 ### Mismatch samples at the typical corner alone
 A row with samples and no corner list runs its samples at the typical corner alone. With the
 three sign-off corners dropped from the locked row vt_error_mismatch, its samples ran only at
@@ -650,6 +666,9 @@ of the top level starts a gmin-stepping search, as the linearity bench showed be
 bench's transfer sweep took 3 minutes at 5 mV steps. It now runs from 0.6 V to 1.2 V in 10 mV
 steps, since k needs only the crossing of level 72, which lies at a gate of 0.75 V (code 160 at
 ff_125C_1v89) or more at all five corners.
+With the DAC extracted the sweep at tt took 356 s of analysis for 61 points (19,239 iterations,
+gmin stepping at 58 of them), against 12 s and 1,001 iterations in ngspice's own mode, in runs of
+its deck outside the sign-off. It now factors with KLU, which took 170 s, with tap3 within 3 nV.
 
 ### Model record's runs past their time limit
 `make model-crossing` run at the lowest priority beside a CI run got so little of the machine that
