@@ -11,9 +11,8 @@ Vgate gate 0 0.8
 Vlow low 0 0
 Xtop vdd 0 vref low low low low low low low low low low low cmp gate tap3 toltap
 
-* Factor with KLU. In the kit's HSPICE compatibility mode most points of the sweep fall back to
-* gmin stepping, and KLU halves the time that takes; tap3 is within 3 nV of Sparse's.
-.option klu
+* Factor with Sparse. KLU halves the sweep's time, but stops at a singular matrix at tap1 in an
+* attenuator with tap1 shorted to vss, which Sparse still sweeps.
 
 .control
 set num_threads=1

@@ -630,8 +630,8 @@ at any corner. That machine ran the conversion in 382 s inside CI against 191 to
 a374545, and the c1 trial's scan at the fine step alone took 12.5 minutes at tt. Under the kit's
 HSPICE compatibility mode, which signoff sets, one coarse point of the scan took 21 s of analysis
 against 13 s in ngspice's own mode, at the same tap3 within 1 nV, because the device loads take
-twice as long. The scan's decks, the charging run and the transfer sweep now factor with KLU as the
-conversion does (one point 27 s to 18 s, tap3 within 6 nV). After the continuous run of the
+twice as long. The scan's decks and the charging run now factor with KLU as the conversion does
+(one point 27 s to 18 s, tap3 within 6 nV). After the continuous run of the
 search, the scan's runs go four at a time, each single-threaded in a folder of its own: the coarse
 and fine scans of both trials, then the c1 trip and the forced trials as each coarse scan ends.
 The transfer sweep runs in a folder of its own beside the conversion. In `signoff sim` on an
@@ -668,7 +668,10 @@ steps, since k needs only the crossing of level 72, which lies at a gate of 0.75
 ff_125C_1v89) or more at all five corners.
 With the DAC extracted the sweep at tt took 356 s of analysis for 61 points (19,239 iterations,
 gmin stepping at 58 of them), against 12 s and 1,001 iterations in ngspice's own mode, in runs of
-its deck outside the sign-off. It now factors with KLU, which took 170 s, with tap3 within 3 nV.
+its deck outside the sign-off. KLU took 170 s, with tap3 within 3 nV, but in the clean-clone CI
+run at e93ddd1 it stopped the model fault's sweep (tap1 on vss) with a singular matrix at tap1,
+so the fault's row errored instead of failing. The sweep stays on Sparse, which sweeps that
+attenuator, and runs in a folder of its own beside the conversion.
 
 ### Model record's runs past their time limit
 `make model-crossing` run at the lowest priority beside a CI run got so little of the machine that
