@@ -31,7 +31,8 @@ the kit cells as schematics and the top level's wire loads between the blocks an
 The Source column says which netlist or model made each figure. The figures come from one
 clean-clone run of `.ci/run` on this machine at commit a374545 (the sign-off of
 signoff/toltap.toml inside it), with the readout map in use, and the bench that made each is
-named in the last column. fs is fs_125C_1v89 (low passives) and ff cold is ff_n40C_1v71 (high
+named in the last column. The clean-clone run at e048ed4, after the model bench's scan was split
+into runs in parallel, gave every row's figure again to the digits shown. fs is fs_125C_1v89 (low passives) and ff cold is ff_n40C_1v71 (high
 passives), the two corners of the operating box where the VT error drifts furthest. The model
 rows compare the real-number model, fitted at each corner in the model bench, with a transistor
 conversion in the same bench. The logic rows come from the Icarus logic bench around the model
@@ -219,36 +220,36 @@ every failure is on the pending list.
 One thread a run. The second column gives the time of `time signoff sim signoff/toltap.toml
 BENCH --corner tt_027C_1v80 --samples 0`, which includes the extraction of the four drawn blocks.
 The third gives the wall time of each run inside the clean-clone CI run at commit a374545, where
-eight runs share the 8 cores. The conversion and settling figures of the second column were
-measured on an idle machine on the present design. The comparator, flow, logic, linearity and
-well_leakage figures were measured before the DAC and the mux were drawn, and the model bench was
-not timed alone.
+eight runs share the 8 cores, and the fourth the same inside the clean-clone CI run at e048ed4 on
+a slower machine, from the creation of each run's folder to its last file. The conversion and
+settling figures of the second column were measured on an idle machine on the present design. The
+comparator, flow, logic, linearity and well_leakage figures were measured before the DAC and the
+mux were drawn, and the model bench was not timed alone on the present code.
 
-| Bench | Alone | One run inside CI | Runs in `signoff run signoff/toltap.toml` |
-|---|---|---|---|
-| conversion (its DC reference sweep, about 5 s, and one whole calibration) | 208 s wall, 196 s for the calibration | 191 to 216 s | 45 (5 corners, and 8 mismatch samples at each) |
-| model (block runs, fits, the comparator scan, a model calibration and a transistor conversion) | | 1953 to 2238 s, of which the scan 1610 to 1692 CPU s | 5 |
-| model_fit (the model's static fits) | 147 s | 61 to 246 s | 3, and 3 more for the model fault |
-| settling (the unit device's sweep and one transient of every case) | 108 s | 107 to 129 s | 5 |
-| linearity | 6 s | 16 to 19 s | 5 |
-| dac_path | 54 s | 92 s | 1 |
-| comparator | 10 s | 8 to 12 s | 5, and 40 mismatch samples |
-| well_leakage | 4 s | 11 to 14 s | 2 |
-| flow (synthesis, placement, routing and the corner reports, on 2 cores) | 131 s | 131 s | 1 |
-| logic (logic bench and reset test) | 24 s | 34 s | 1, and 1 more for the logic fault |
+| Bench | Alone | One run inside CI, a374545 | One run inside CI, e048ed4 | Runs in `signoff run signoff/toltap.toml` |
+|---|---|---|---|---|
+| conversion (its DC reference sweep, about 5 s, and one whole calibration) | 208 s wall, 196 s for the calibration | 191 to 216 s | 245 to 351 s | 45 (5 corners, and 8 mismatch samples at each) |
+| model (block runs, fits, the comparator scan, a model calibration and a transistor conversion) | | 1953 to 2238 s, of which the scan 1610 to 1692 CPU s | 1448 to 1974 s, of which the scan 1528 to 1719 CPU s | 5 |
+| model_fit (the model's static fits) | 147 s | 61 to 246 s | 406 to 978 s | 3, and 3 more for the model fault |
+| settling (the unit device's sweep and one transient of every case) | 108 s | 107 to 129 s | 200 to 233 s | 5 |
+| linearity | 6 s | 16 to 19 s | 34 to 47 s | 5 |
+| dac_path | 54 s | 92 s | 158 s | 1 |
+| comparator | 10 s | 8 to 12 s | 17 to 76 s | 5, and 40 mismatch samples |
+| well_leakage | 4 s | 11 to 14 s | 124 to 130 s | 2 |
+| flow (synthesis, placement, routing and the corner reports, on 2 cores) | 131 s | 131 s | 352 s | 1 |
+| logic (logic bench and reset test) | 24 s | 34 s | 102 s | 1, and 1 more for the logic fault |
 
-The clean-clone run of `.ci/run` (fresh clone, empty HOME, CI=true) took 71.7 minutes of wall
-time on 8 cores at commit a374545, with nothing else running, and 388 minutes of user CPU. The
-sign-off of signoff/toltap.toml took 67.5 minutes of it (57.8 for its benches, 9.7 for the planted
-faults), the four drawn blocks' configurations about 2.5 minutes together and the unit tests 1.8
-minutes. That is over the 35 minutes that the plan allows, and more than the 50.9 minutes of the
-run at 1f197cd, before the attenuator was doubled and the string halved for settling at the
-window's low end. Since then each conversion's calibration takes 196 CPU s at tt instead of about
-125 s, past the 2 CPU minutes that the plan allows, and each corner's comparator scan about
-1650 CPU s instead of 1100 s. The cause of the slower time steps was not traced. signoff starts
-the five model runs after the 45 conversions, and their scans set the end of the sign-off. The
-run's 388 CPU minutes would need about 195 minutes on a 2-core machine, past CI's 120-minute
-limit (see doc/design_notes.md).
+The model bench runs its transfer sweep in a folder of its own beside its conversion, and its
+comparator scan, after one continuous run of the search, as up to four single-threaded runs at
+once, each in a folder of its own. Its scans and charging run factor with KLU, as the conversion
+does. The clean-clone run of `.ci/run` (fresh clone, empty HOME, CI=true) at e048ed4 took 92.0
+minutes of wall time on 8 cores, with nothing else running; the sign-off of signoff/toltap.toml
+took 64.3 minutes for its benches and 20.1 for the planted faults. At a374545 the run took 71.7
+minutes on a faster machine (388 minutes of user CPU), and at 262e64b, on the machine of e048ed4,
+110 minutes, failing because every model bench passed its 45 minutes. Both runs that passed are
+over the 35 minutes that the plan allows. signoff starts the five model runs after the 45
+conversions, and they set the end of the sign-off. On a 2-core machine the run would pass CI's
+120-minute limit (design notes, "Model bench past 45 minutes on a slower machine").
 
 `make noise` (five corners, one run each), `make own-points` (eight conversions), `make seeds`
 (34 conversions) and `make model-crossing` (eleven model runs) run outside CI.

@@ -97,7 +97,9 @@ specification.
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` on this machine at commit a374545,
-with the readout map in use, whose `signoff run signoff/toltap.toml` ran every bench at the five lock corners. fs is
+with the readout map in use, whose `signoff run signoff/toltap.toml` ran every bench at the five lock corners.
+The clean-clone run at e048ed4, with the model bench's scan run in parallel, gave every figure of
+the table below again to the digits shown. fs is
 fs_125C_1v89 (the slowest n-channel, hot, high supply, low passives) and ff cold is ff_n40C_1v71
 (fast, cold, low supply, high passives). The attenuator, the comparator, the DAC and the mux are
 extracted from their layouts (capacitance only), and the kit cells are schematics, with the top

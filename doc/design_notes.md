@@ -639,6 +639,8 @@ otherwise idle machine, the model bench at tt and ss_n40C_1v71 together took 17.
 time (before the transfer sweep moved beside the conversion), and at ff_125C_1v89 alone 14.6
 minutes (33 CPU minutes), each with the codes, tap3 at both strobes, eta and trip history that
 the datasheet gives at that corner.
+The clean-clone CI run at e048ed4 passed in 92.0 minutes on the same machine, each model bench
+taking 1448 to 1974 s inside it, with every figure of the datasheet's table as before.
 
 ### Mismatch samples at the typical corner alone
 A row with samples and no corner list runs its samples at the typical corner alone. With the
