@@ -313,28 +313,28 @@ def comparator_scan(folder, includes, slots, c1, vdd, window_s=None, workers=SCA
                                       "scan_window_prefix.spice", 0.0, last * SLOT_S + DECIDE_S + EDGE_S)
 
     # the saved states at the start of each trial and of the one before, and the inputs read there
-    files, natural, reference, natural_before = {}, {}, {}, {}
+    files, names_of, natural, reference, natural_before = {}, {}, {}, {}, {}
     for label, slot in trials.items():
         start = slot * SLOT_S
         before = start - SLOT_S
         natural[label], reference[label] = input_at(names, values, start + READ_S)
         natural_before[label], _ = input_at(names, values, before + READ_S)
-        write_state(folder / f"scan_{label}_state.spice", state_at(names, values, start))
-        write_state(folder / f"scan_{label}_before_state.spice", state_at(names, values, before))
+        names_of[label] = {"sources": f"scan_{label}_sources.spice", "state": f"scan_{label}_state.spice",
+                           "sources_before": f"scan_{label}_before_sources.spice",
+                           "state_before": f"scan_{label}_before_state.spice",
+                           COARSE_S: f"scan_window_{COARSE_S:.0e}.spice", FINE_S: f"scan_window_{FINE_S:.0e}.spice"}
+        named = names_of[label]
+        write_state(folder / named["state"], state_at(names, values, start))
+        write_state(folder / named["state_before"], state_at(names, values, before))
         files[label] = {
             "toltap_probe.spice": probe_top,
-            f"scan_{label}_sources.spice": shift_sources(sequence_text, start),
-            f"scan_{label}_state.spice": (folder / f"scan_{label}_state.spice").read_text(),
-            f"scan_{label}_before_sources.spice": shift_sources(sequence_text, before),
-            f"scan_{label}_before_state.spice": (folder / f"scan_{label}_before_state.spice").read_text(),
-            f"scan_window_{COARSE_S:.0e}.spice": windows[COARSE_S],
-            f"scan_window_{FINE_S:.0e}.spice": windows[FINE_S],
+            named["sources"]: shift_sources(sequence_text, start),
+            named["state"]: (folder / named["state"]).read_text(),
+            named["sources_before"]: shift_sources(sequence_text, before),
+            named["state_before"]: (folder / named["state_before"]).read_text(),
+            named[COARSE_S]: windows[COARSE_S],
+            named[FINE_S]: windows[FINE_S],
         }
-    names_of = {label: {"sources": f"scan_{label}_sources.spice", "state": f"scan_{label}_state.spice",
-                        "sources_before": f"scan_{label}_before_sources.spice",
-                        "state_before": f"scan_{label}_before_state.spice",
-                        COARSE_S: f"scan_window_{COARSE_S:.0e}.spice", FINE_S: f"scan_window_{FINE_S:.0e}.spice"}
-                for label in trials}
     runners = []
 
     def task_runner(label, part):
